@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before design by reading it against the specification,
+working concrete cases by hand. A second reading of the plan later added four
+cases. The table keeps each finding, the fix that the design carries and the
+run that covers it. A run named here prints its figure in the log of that
+bench (``build/signoff/belvar/spec/BENCH/CORNER``); rows not yet covered are
+listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With NMOS pairs and loads to vdd, a PMOS bleed lowers the load current
+       as the tail falls, so at the 100 mVpp point the outputs rise to vdd and
+       stage 2 and the detector lose bias.
+     - serious
+     - PMOS pairs with rsil loads to vss. Each bleed adds what its tail gives
+       up, so pair plus bleed is a fixed I_L and the output common mode stays.
+     - ac bench prints both stages' output common mode at maximum gain;
+       system bench prints the output common mode at 20, 100 and 45 mVpp.
+   * - 2
+     - The first gain budget gave gm RL = 1 within a 0.3 V drop, and an NMOS
+       pair at 0.78 V input common mode left 0 to 0.08 V for its tail.
+     - serious
+     - Budget by gm/Id (13 or more), output common mode 0.28 to 0.40 V, pair
+       Vsg 0.60 V or less at ss_cold, tail margin 0.05 V.
+     - ac bench at every corner prints gain_db and the tails' and pairs' Vsd.
+   * - 3
+     - A tied-gate squarer at the output common mode leaves its lower pair no
+       Vsd at ss_cold.
+     - serious
+     - Detector AC coupled through cap_cmim with rsil bias. The lower pair's
+       n-well on vdd gives it the room that the plan meant to get from a
+       long-channel quad, because a long quad loaded the outputs too much.
+     - loop bench prints the detector's output and common mode against
+       amplitude at every corner, ss_cold included.
+   * - 4
+     - A 60 um2 comparator pair gives 0.71 mV sigma, so one of 12 samples
+       exceeds 1.5 mV with 35 percent probability.
+     - serious
+     - PMOS input pair of 50 um2 or more a device, L of 0.5 um or more.
+     - comparator bench, 12 samples at four corners. The 300-sample make
+       target waits for the corners work and is listed as pending.
+   * - 5
+     - At 100 MHz the 64-clock wait is 0.64 us, shorter than the 1 us start-up
+       limit.
+     - serious
+     - clk is limited to 10 to 50 MHz.
+     - trim bench runs at 50 MHz; startup bench prints the settling after en.
+       The logic bench that checks the first trial's distance from the
+       synchronised enable is not built yet (pending).
+   * - 6
+     - The loop gain spreads 7 to 10 times over 20 to 100 mVpp and the margin
+       falls to 46 to 55 degrees at ss_hot.
+     - serious
+     - Weak-inversion steering pair, so the gain law is close to linear in dB;
+       detector pole 10 to 20 MHz.
+     - loop bench: pm_deg, the worst over 20, 45 and 100 mVpp and both vset
+       ends, at every corner; it also prints the crossover spread.
+   * - 7
+     - A trim at the stage 1 loads holds only at maximum gain; at the 100 mVpp
+       point 38 percent of samples exceed 3 mV.
+     - serious
+     - The trim dac steers into the stage 1 source nodes, where I Rs/2 acts at
+       the input at any gain. Detector AC coupled.
+     - the recorded make target with the loop held at the 100 mVpp point is
+       not built yet (pending).
+   * - 8
+     - With en high while the supplies ramp, the logic can wake released or
+       with any code.
+     - serious
+     - en must be low while the supplies ramp (port table).
+     - startup bench ramps with en low. The Icarus reset test is not built
+       yet (pending).
+   * - 9
+     - 0.2 mA full scale gave 19 to 21 mV, and range 11 would have added
+       0.8 mA to the stage 1 loads.
+     - moderate
+     - Full scale 0.2 mA at range 01, taken from the stage 1 tails (stage 1's
+       0.1 mA tail share is off and the dac supplies it). Range 0.5 to 2
+       times.
+     - psrr and trim benches print the code found. The recorded make target at
+       range 11 and both code ends at ss_cold is not built yet (pending).
+   * - 10
+     - A tone present during calibration passes the shunt short.
+     - moderate
+     - No series switch. The input must be quiet during calibration (port
+       table).
+     - system bench starts the tone after done.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the mixer at 0.40 V common mode at ss_cold and 1.08 V, stage 1's
+       tails and the trim dac are left 0.08 V.
+     - serious
+     - belvar drives vcm, a replica of I_L RL, and the mixer's common mode
+       must follow it within 30 mV. Stage 1 then sees the same common mode as
+       stage 2, which falls with temperature.
+     - ac and psrr benches run at vcm - 30 mV and vcm + 30 mV and print the
+       tails' Vsd; trim bench runs at vcm + 30 mV.
+   * - 2
+     - The trim is judged with the bleeds off; at the 100 mVpp point a 1
+       percent bleed mismatch gives about 4 mV at the input.
+     - serious
+     - Bleeds are strong-inversion devices of 14 um2 with their diode in
+       gain_ctrl. No budget for bleed mismatch is written yet.
+     - not built yet: the offset at the 100 mVpp point is not measured in the
+       trim samples (pending).
+   * - 3
+     - At mid code the dac's supply path is common mode and cancels, which a
+       calibrated part with offset never uses.
+     - serious
+     - None needed in the circuit.
+     - psrr bench finds each sample's own code by a dc search before its ac
+       run, with bias_gen and trim_dac as transistors.
+   * - 4
+     - The loop gain left out the pole at the tail gates, about 10 MHz at the
+       100 mVpp point, worth 17 degrees.
+     - serious
+     - Short tails (0.13 um) keep the gate capacitance low.
+     - loop bench multiplies in the measured response from vctl to the tail
+       gate voltage at each operating point.

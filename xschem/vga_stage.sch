@@ -1,0 +1,90 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {junction areas and perimeters come from w and ng in the kit subcircuit} -400 -400 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 -180 0 0 {name=p5 lab=outp}
+C {opin.sym} -400 -150 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=vtail}
+C {ipin.sym} -400 -90 0 0 {name=p8 lab=vtail_aux}
+C {ipin.sym} -400 -60 0 0 {name=p9 lab=vbleed}
+C {iopin.sym} -400 -30 0 0 {name=p10 lab=srcp}
+C {iopin.sym} -400 0 0 0 {name=p11 lab=srcn}
+T {split tails, 0.65 mA a side from vtail, vdsat 0.15 V at tt} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtp l=0.13u w=252u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=srcp}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vtail}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=Mtn l=0.13u w=252u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 30 0 0 {name=l6 lab=srcn}
+C {lab_pin.sym} 240 0 0 0 {name=l7 lab=vtail}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
+T {tail share of 0.1 mA a side, off in stage 1 where the trim dac supplies it} 560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=Mtap l=0.13u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 540 30 0 0 {name=l10 lab=srcp}
+C {lab_pin.sym} 500 0 0 0 {name=l11 lab=vtail_aux}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=Mtan l=0.13u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 800 30 0 0 {name=l14 lab=srcn}
+C {lab_pin.sym} 760 0 0 0 {name=l15 lab=vtail_aux}
+C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd}
+T {rs 60 ohm, gm rs/2 about 0.33} 1080 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1040 0 0 0 {name=Rrs w=5e-6 l=41.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -30 0 0 {name=l17 lab=srcp}
+C {lab_pin.sym} 1040 30 0 0 {name=l18 lab=srcn}
+T {cs 5.8 pF, zero 1/(rs cs) on the output pole} 1340 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=Ccs model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l19 lab=srcp}
+C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=srcn}
+T {pair, gm/id 14 at tt, vsg 0.6 V at ss_cold, n-well on its own source} 40 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=Mpp l=0.13u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l21 lab=srcp}
+C {lab_pin.sym} 20 250 0 0 {name=l22 lab=outn}
+C {lab_pin.sym} -20 220 0 0 {name=l23 lab=inp}
+C {lab_pin.sym} 20 220 0 0 {name=l24 lab=srcp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=Mpn l=0.13u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 190 0 0 {name=l25 lab=srcn}
+C {lab_pin.sym} 280 250 0 0 {name=l26 lab=outp}
+C {lab_pin.sym} 240 220 0 0 {name=l27 lab=inn}
+C {lab_pin.sym} 280 220 0 0 {name=l28 lab=srcn}
+T {loads 440 ohm, i_l rl = 0.33 V at tt; 2.5 um wide for matching} 560 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 520 220 0 0 {name=Rrlp w=2.5e-6 l=156e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 190 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 520 250 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/rsil.sym} 780 220 0 0 {name=Rrln w=2.5e-6 l=156e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 190 0 0 {name=l31 lab=outn}
+C {lab_pin.sym} 780 250 0 0 {name=l32 lab=vss}
+T {bleeds, seven times the gain_ctrl diode; 280 um2 because at the 100 mVpp point their mismatch goes straight to the input} 1080 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mbp l=2u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 190 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1060 250 0 0 {name=l34 lab=outp}
+C {lab_pin.sym} 1020 220 0 0 {name=l35 lab=vbleed}
+C {lab_pin.sym} 1060 220 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=Mbn l=2u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 190 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1320 250 0 0 {name=l38 lab=outn}
+C {lab_pin.sym} 1280 220 0 0 {name=l39 lab=vbleed}
+C {lab_pin.sym} 1320 220 0 0 {name=l40 lab=vdd}
+T {estimated wire loads} 40 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=Cwop model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 410 0 0 {name=l41 lab=outp}
+C {lab_pin.sym} 0 470 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 440 0 0 {name=Cwon model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 260 410 0 0 {name=l43 lab=outn}
+C {lab_pin.sym} 260 470 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 440 0 0 {name=Cwsp model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 410 0 0 {name=l45 lab=srcp}
+C {lab_pin.sym} 520 470 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 440 0 0 {name=Cwsn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 780 410 0 0 {name=l47 lab=srcn}
+C {lab_pin.sym} 780 470 0 0 {name=l48 lab=vss}

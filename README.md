@@ -1,0 +1,83 @@
+# belvar
+
+belvar is the baseband variable-gain amplifier, with automatic gain control, for the I channel of a broadband receiver on IHP SG13G2. Two PMOS-input stages with RC source degeneration amplify the mixer output by up to 20 dB. A squaring detector, an error OTA and a loop capacitor hold the output at about 100 mVpp differential. Each time the block is enabled, a six-bit successive-approximation search trims the first stage's offset before the loop is released.
+
+```
+ en clk range[1:0]                                                 done
+   |   |     |                                                       ^
+   v   v     v        code[5:0]                                      |
+ +---------+  +----------+                                           |
+ | sar_cal |->| trim_dac |  short, hold, cmp_en ---------------------+
+ |  (SV)   |  +----+-----+
+ +----^----+       | (into the stage 1 source nodes)
+      | cmp        v
+ inp ->[short]->[vga_stage 1]--->[vga_stage 2]--+---------------------------> outp, outn
+ inn                  ^                ^        |
+                      | tail, bleed    |        +--||-->[detector]--vdp,vdn-->[error_ota]<-- vset
+                      +---[gain_ctrl]--+        |  (AC coupled)                   |
+                          |    ^                +-->[iso]-->[strongarm]           +-- vctl (Cloop, hold clamp)
+                   vcm <--+    +--------------------------------------------------+
+ [bias_gen] feeds every block from one constant-gm core.
+```
+
+## Results
+
+RESULTS
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | Analog supply, 1.08 to 1.32 V |
+| vddd | supply | Supply of the calibration logic and its drivers, same range |
+| inp, inn | input | Differential input from the I mixer, DC coupled. Its common mode must follow vcm within 30 mV |
+| vcm | output | Replica of the output common mode (0.25 to 0.42 V over corners), a high-impedance reference for the mixer's common-mode loop |
+| outp, outn | output | Differential output, loaded by the detector and up to 50 fF per side |
+| vset | input | AGC set point, 0.15 to 0.30 V referred to vss; 0.25 V gives about 100 mVpp at tt |
+| en | input | Low powers the block down and resets the logic. It must be low while the supplies ramp. A rising edge starts calibration |
+| clk | input | Calibration clock, 10 to 50 MHz |
+| range[1:0] | input | Full scale of the trim DAC, static: 00, 01, 10 and 11 give 0.5, 1, 1.5 and 2 times plus or minus 7.5 mV |
+| done | output | Calibration finished and the loop released |
+
+The input must be quiet during calibration, as it is while a receiver is being enabled, because the input short is a shunt switch. Calibration takes 84 clocks after en rises (1.7 us at 50 MHz).
+
+## Design
+
+Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs, and rsil loads to vss. The zero 1/(Rs Cs) sits on the output pole, so the bandwidth rises by about 1 + gm Rs/2 at the cost of the same factor in gain. Gain control acts on the tail current: a weak-inversion steering pair in gain_ctrl divides a fixed current between the tail mirror and the bleed mirror, and a PMOS bleed into each load supplies what the tail gives up, so the load current and the output common mode stay fixed across gain. The tail current, and so the gain, is exponential in vctl, which keeps the loop gain nearly constant in dB.
+
+The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs. The error OTA has two PMOS pairs on one mirror load: one compares vdp with vdn, the other vset with vss, so the loop settles where the detector's output difference matches the set point. It integrates onto a 21.6 pF loop capacitor.
+
+The trim DAC steers 63 binary-weighted units into one or the other stage 1 source node. A differential current there acts at the input as I Rs/2 whatever the gain, so the trim holds as the loop lowers the gain. The StrongARM comparator reads the output polarity through isolation switches during calibration only.
+
+| Cell | Kind | Function |
+|---|---|---|
+| vga_stage | xschem | Gain stage, used twice |
+| gain_ctrl | xschem | Steering pair, tail and bleed mirrors, vcm replica |
+| bias_gen | xschem | Constant-gm reference with start-up, off while en is low |
+| trim_dac | xschem | 6-bit PMOS current DAC with range scaling |
+| detector | xschem | Squaring detector with its own bias |
+| error_ota | xschem | Error amplifier and loop capacitor |
+| strongarm | xschem | Comparator with SR latch |
+| cal_switch | xschem | Input short, vctl clamp, comparator isolation |
+| vga_core, belvar | SPICE | Signal path, and the analog top with the logic's drivers on vddd |
+| sar_cal | SystemVerilog | Synchroniser, 64-clock wait, six trials, release |
+
+## Setup
+
+The project needs ngspice 45, xschem, Verilator, tclsh with tcllib, gnuplot, the SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
+
+    make          # netlists, the logic library, and the whole circuit at tt with build/plots/system_tt.png
+    make test     # tcltest cases, then signoff run on each configuration in signoff/
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf cells |
+| spice | vga_core and belvar |
+| rtl | sar_cal and its d_cosim wrapper |
+| benches | Testbenches, plain ngspice decks and the loop command bench |
+| scripts | Measurements in Tcl |
+| tests | tcltest cases for the measurements, with their inputs in tests/cases |
+| signoff | The configuration, the locked limits and the pending list |
+| doc | Design review and design failures |
