@@ -24,7 +24,6 @@ rin sn inn 50
 cop outp 0 50f
 con outn 0 50f
 
-.options method=gear reltol=1e-4
 .control
 op
 let vcm0 = v(vcm)

@@ -15,7 +15,7 @@ proc deck {name body} {
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".include [file join $root spice vga_core.spice]"
-    puts $channel ".options method=gear reltol=1e-4"
+    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
     puts $channel $body
     puts $channel ".end"
     close $channel

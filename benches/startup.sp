@@ -2,44 +2,35 @@
 
 .include spice/vga_core.spice
 
+* bias_gen with every block it feeds, held at maximum gain by the clamp; 0 V sources read the bias currents
+.subckt powered vdd vddd en
+vpin vdd vdd_cell 0
+xbias vdd_cell 0 en ictl idet iota idac bias_gen
+vmc ictl ctl 0
+vmd idet det 0
+vmo iota ota 0
+xcore vdd 0 vcm vcm outp outn vctl ctl idac vddd 0
++ vddd 0 0 0 0 0 0 vddd vddd vddd vddd vddd vcm vga_core
+xdet vdd 0 outp outn vdp vdn det detector
+xota vdd 0 vdp vdn vset vctl ota error_ota
+vset vset 0 0.25
+xsw 0 vcm vcm vctl outp outn cmp_p cmp_n 0 vddd 0 cal_switch
+.ends powered
+
 * copy a: 1 us supply ramp, en rises at 2 us
 vsa vdda 0 pwl(0 0 1u {vdd})
 vda vddda 0 pwl(0 0 1u {vddd})
 vpa ena_in 0 pulse(0 {vddd} 2u 100p 100p 1 2)
 xba ena ena_in vddda 0 sg13g2_buf_1
-vpina vdda vdd_cella 0
-xa vdd_cella 0 ena ictla ideta iotaa idaca bias_gen
-
-* the stages take ictl and idac, held at maximum gain by the clamp; diode loads hold the other sinks near vdd - 0.6 V
-vmca ictla ctla 0
-vmda lda ideta 0
-xlda lda lda vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2 m=1
-vmoa loa iotaa 0
-xloa loa loa vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-vmaa laa idaca 0
-xcorea vdda 0 vcma vcma outpa outna vctla ctla laa vddda 0
-+ vddda 0 0 0 0 0 0 vddda vddda vddda vddda vddda vcma vga_core
-xswa 0 vcma vcma vctla outpa outna cmpa_p cmpa_n 0 vddda 0 cal_switch
+xa vdda vddda ena powered
 
 * copy b: 100 us supply ramp, en rises at 101 us
 vsb vddb 0 pwl(0 0 100u {vdd})
 vdb vdddb 0 pwl(0 0 100u {vddd})
 vpb enb_in 0 pulse(0 {vddd} 101u 100p 100p 1 2)
 xbb enb enb_in vdddb 0 sg13g2_buf_1
-vpinb vddb vdd_cellb 0
-xb vdd_cellb 0 enb ictlb idetb iotab idacb bias_gen
+xb vddb vdddb enb powered
 
-vmcb ictlb ctlb 0
-vmdb ldb idetb 0
-xldb ldb ldb vddb vddb sg13_lv_pmos w=4u l=0.5u ng=2 m=1
-vmob lob iotab 0
-xlob lob lob vddb vddb sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-vmab lab idacb 0
-xcoreb vddb 0 vcmb vcmb outpb outnb vctlb ctlb lab vdddb 0
-+ vdddb 0 0 0 0 0 0 vdddb vdddb vdddb vdddb vdddb vcmb vga_core
-xswb 0 vcmb vcmb vctlb outpb outnb cmpb_p cmpb_n 0 vdddb 0 cal_switch
-
-.options method=gear reltol=1e-4
 .tran 1n 104u 0 5n
 
 .control
@@ -47,8 +38,8 @@ set num_threads=1
 run
 
 * the core current is read as the drop across its resistor, which is fixed within a run
-let vra = v(vdda) - v(xa.rs)
-let vrb = v(vddb) - v(xb.rs)
+let vra = v(vdda) - v(xa.xbias.rs)
+let vrb = v(vddb) - v(xb.xbias.rs)
 meas tran vra_end find vra at=103.9u
 meas tran vrb_end find vrb at=103.9u
 let erra = abs(vra / vra_end - 1)
@@ -71,37 +62,31 @@ echo "settle_slow_us = $&settle_b_us"
 echo "settle_us = $&settle_us"
 
 * off state just before each en edge
-meas tran offa_ctl find i(vmca) at=1.9u
-meas tran offa_det find i(vmda) at=1.9u
-meas tran offa_ota find i(vmoa) at=1.9u
-meas tran offa_dac find i(vmaa) at=1.9u
-meas tran offb_ctl find i(vmcb) at=100.9u
-meas tran offb_det find i(vmdb) at=100.9u
-meas tran offb_ota find i(vmob) at=100.9u
-meas tran offb_dac find i(vmab) at=100.9u
-compose offs values $&offa_ctl $&offa_det $&offa_ota $&offa_dac $&offb_ctl $&offb_det $&offb_ota $&offb_dac
+meas tran offa_ctl find i(v.xa.vmc) at=1.9u
+meas tran offa_det find i(v.xa.vmd) at=1.9u
+meas tran offa_ota find i(v.xa.vmo) at=1.9u
+meas tran offb_ctl find i(v.xb.vmc) at=100.9u
+meas tran offb_det find i(v.xb.vmd) at=100.9u
+meas tran offb_ota find i(v.xb.vmo) at=100.9u
+compose offs values $&offa_ctl $&offa_det $&offa_ota $&offb_ctl $&offb_det $&offb_ota
 let off_na = vecmax(abs(offs)) * 1e9
 echo "off_max_na = $&off_na"
 
 * on state at the end of the run
-* idd_ma is the whole supply of copy a, so the current the sink outputs draw through their loads is counted
-meas tran i_ctl find i(vmca) at=103.9u
-meas tran i_det find i(vmda) at=103.9u
-meas tran i_ota find i(vmoa) at=103.9u
-meas tran i_dac find i(vmaa) at=103.9u
-meas tran i_cell find i(vpina) at=103.9u
+meas tran i_ctl find i(v.xa.vmc) at=103.9u
+meas tran i_det find i(v.xa.vmd) at=103.9u
+meas tran i_ota find i(v.xa.vmo) at=103.9u
+meas tran i_cell find i(v.xa.vpin) at=103.9u
 meas tran i_sup find i(vsa) at=103.9u
 let ictl_ua = i_ctl * 1e6
-let idet_ua = i_det * 1e6
-let iota_ua = i_ota * 1e6
-let idac_ua = i_dac * 1e6
+let idet_ua = -i_det * 1e6
+let iota_ua = -i_ota * 1e6
 let icell_ma = i_cell * 1e3
 let idd_ma = -i_sup * 1e3
 echo "ictl_ua = $&ictl_ua"
 echo "idet_ua = $&idet_ua"
 echo "iota_ua = $&iota_ua"
-echo "idac_ua = $&idac_ua"
-echo "icell_ma = $&icell_ma"
+echo "bias_ma = $&icell_ma"
 echo "idd_ma = $&idd_ma"
 .endc
 .end

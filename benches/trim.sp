@@ -19,7 +19,7 @@ vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 abridge_in [clk en sar_cmp] [clk_d en_d cmp_d] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 asar [clk_d en_d cmp_d] [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d] sar_cal
-.model sar_cal d_cosim simulation="$ROOT/build/cosim/sar_cal_cosim.so"
+.model sar_cal d_cosim simulation="$ROOT/build/cosim/sar_cal_cosim.so" delay=100p
 abridge_out [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + [done cmp_clk cmp_en hold short c5 c4 c3 c2 c1 c0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
@@ -40,7 +40,6 @@ con outn 0 50f
 vmark mark 0 pwl(0 0 {t_pre} 0 {t_pre+1n} 1 {t_wait_end} 1 {t_wait_end+1n} 0 {t_plus} 0 {t_plus+1n} 2
 + {t_minus} 2 {t_minus+1n} 3 {t_stop} 3)
 
-.options method=gear reltol=1e-4
 .save v(vddd) v(outp) v(outn) v(mark) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .tran 0.5n {t_stop}
 .control

@@ -2,19 +2,24 @@ Design failures
 ===============
 
 Each entry is a failure met while designing belvar: what failed, its cause and
-its fix. Figures are from schematic simulations at the corner named.
+its fix. Every figure is schematic. Figures of the signal path, the loop and the
+simulation time come from the project's benches (``signoff sim
+signoff/belvar.toml BENCH --corner CORNER``, bench and corner named in the
+entry); those of the bias generator and the detector come from block runs of
+those cells in a development configuration with ideal bias sources, made while
+they were designed.
 
 Signal path
 -----------
 
 Stage gain short of the budget
   With a 250 um by 0.15 um pair and a 72 ohm degeneration resistor the chain
-  gave 18.1 dB at 100 MHz (tt). The pair's output resistance in parallel with
+  gave 18.1 dB at 100 MHz (ac-style block run, tt). The pair's output resistance in parallel with
   the 440 ohm load took about 1 dB a stage. The pair became 280 um by 0.13 um
-  and Rs 60 ohm, with Cs re-tuned to 5.8 pF, for 20.5 dB and 700 MHz.
+  and Rs 60 ohm, with Cs re-tuned to 5.8 pF, for 20.5 dB and 700 MHz (ac bench, tt).
 
 Common-mode replica reading 0.1 V high
-  vcm was 0.45 V while the stage outputs sat at 0.34 V (tt). The replica's tail
+  vcm was 0.45 V while the stage outputs sat at 0.34 V (ac-style block run, tt). The replica's tail
   device saw 0.75 V across it and the real tails 0.35 V, and at 0.13 um the
   current differs by a quarter. A diode-connected pair replica was put in
   series, so the replica tail sees the same drain voltage as the stage tails.
@@ -22,7 +27,7 @@ Common-mode replica reading 0.1 V high
 Tail current low at the slow corners
   With a plain diode the stage tails carried 0.48 mA instead of 0.75 mA at
   ss_cold, for the same reason: the 0.13 um diode and the tails had different
-  drain voltages. The tail diode now has a pair replica in series, driven from
+  drain voltages (ac-style block run). The tail diode now has a pair replica in series, driven from
   vcm, which gives it the tails' drain voltage.
 
 Gain control out of the OTA's output range
@@ -33,7 +38,7 @@ Gain control out of the OTA's output range
 
 Bleed current at maximum gain
   In moderate inversion the steering pair could not fully turn off the bleed
-  side, which kept 56 uA in each bleed at ss_cold. The pair was widened into
+  side, which kept 56 uA in each bleed at ss_cold (ac-style block run). The pair was widened into
   weak inversion (120 um by 0.3 um).
 
 Clamp into the bias ladder
@@ -45,7 +50,7 @@ Simulation time
 ---------------
 
 System run too slow
-  A 2.3 us system run took 8.8 minutes. A transient step of 50 ps also became
+  A 2.3 us system run took 8.8 minutes (system bench, tt). A transient step of 50 ps also became
   the largest step, so the quiet calibration part was computed at 50 ps. With
   a 0.5 ns step argument the solver picks about 80 ps on the 200 MHz tone and
   larger steps elsewhere, which made the run three times faster.
@@ -107,3 +112,70 @@ Ripple
 Pole moved by the OTA's gates
   Loading the detector with the drawn OTA pair lowered the pole. The output
   capacitors were cut from 50 fF to 20 fF and the filter resistor to 14 kohm.
+
+Calibration and loop
+--------------------
+
+Offset at the 100 mVpp point
+  The second review's case held: with the trim found at maximum gain, 3 of 12
+  samples exceeded 3 mV at the 100 mVpp point (3.98 mV, offset bench, tt),
+  while at maximum gain every sample stayed under 0.2 mV. There the stage gain
+  is near 1, so the bleed and load mismatch reach the input almost whole. The
+  bleeds grew from 14 um2 to 280 um2 (140 um by 2 um) and the loads from 1.5 um
+  to 2.5 um wide, for 2.75 mV worst (offset bench, tt), at the cost of
+  bandwidth: 528 MHz became 484 MHz at ss_hot (ac bench).
+
+Acquisition too slow at ss_hot
+  With the tone at 20 mVpp for 1.5 us after done, the output at ss_hot was still
+  133 mVpp when the level was read, for a spread of 1.61 dB (system bench).
+  After done, vctl has to slew from the clamp at vss into the control range on
+  the OTA's net current of about 5 uA. The 20 mVpp segment now lasts 2.2 us,
+  which gives 0.32 dB at ss_hot. The steering reference was also lowered to
+  0.7 vcm, which shortened the slew.
+
+Loop gain parser
+  The first loop bench read its sweep results from ngspice's standard output,
+  where a solver note could land in the middle of a number. Decks now write
+  their results to standard output and ngspice's notes go to a separate file,
+  and a field that is not a number stops the bench.
+
+Supply rejection
+  Samples trimmed far from mid scale missed -30 dB (ss_cold, psrr bench). The
+  attempts and their figures are in runs/psrr_attempts.rst.
+
+Solver stall in one trim sample
+  One trim run (ss_hot, sample 9) stopped with a time step too small at 5 ns,
+  on a thermal node of a bias_gen resistor, while bias_gen was off. A 1 Tohm
+  shunt on every node (option rshunt) lets it run; it carries 1 pA at 1 V.
+
+Comparator
+----------
+
+Slow decision with long input devices
+  A single 2 um-long input pair let its drains dip to -0.6 V and took 7 ns to
+  decide, because the channel charge was drawn from drain nodes held at vss by
+  the reset devices. The pair is built from 0.5 um units.
+
+Offset from the output latch
+  A NOR latch driven straight from the StrongARM outputs added 0.2 mV of
+  systematic offset, since its input load depended on the state it held.
+  Inverters now buffer the outputs into a NAND latch.
+
+Cross-coupled NMOS offset
+  The cross-coupled NMOS mismatch reached the input almost undivided (1 to
+  2 mV sigma) while the outputs hovered near the NMOS threshold with the pair in
+  triode. Narrow long NMOS and wide short PMOS cut their share to 0.07 mV.
+
+Input pair drawn as one device
+  Drawn as one device a side, the pair alone gave 0.45 to 0.62 mV sigma,
+  because the kit draws a length error per instance. Sixteen separate units a
+  side give about 0.3 mV.
+
+Kick through the source resistance
+  The pair's turn-on kick through 1 kohm halved the differential at the gates.
+  A 1.35 pF MIM capacitor on each input holds it.
+
+Bench time and measurement
+  The first comparator run took 8.5 minutes because a 20 ps transient step also
+  capped the solver's step (1 ns now), and a measure of v(srcp, srcn) failed on
+  the space in the name (a difference vector now).

@@ -3,7 +3,7 @@ set terminal pngcairo size 800,450 font ",10"
 set output output
 set multiplot layout 2,1
 set lmargin 10
-set xrange [0:6.2]
+set xrange [0:6.6]
 set ylabel "outp - outn (mV)"
 unset xlabel
 set format x ""

@@ -24,23 +24,23 @@ C {ipin.sym} -400 150 0 0 {name=p16 lab=bb1}
 C {ipin.sym} -400 180 0 0 {name=p17 lab=bb0}
 C {opin.sym} -400 210 0 0 {name=p18 lab=iup}
 C {opin.sym} -400 240 0 0 {name=p19 lab=idn}
-T {range reference: 5 uA always, 5 uA more with r0, 10 uA more with r1} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpr l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {range reference: 5 uA always, 5 uA more with r0, 10 uA more with r1; 4 um long, because a trimmed part turns any supply dependence of the unit current into differential output} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpr l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=idac}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=idac}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=Mca l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=Mca l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 30 0 0 {name=l6 lab=na}
 C {lab_pin.sym} 240 0 0 0 {name=l7 lab=idac}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=Mcb l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=Mcb l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 540 30 0 0 {name=l10 lab=nb0}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=idac}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=Mcc l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=Mcc l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=nc0}
 C {lab_pin.sym} 760 0 0 0 {name=l15 lab=idac}
@@ -55,49 +55,49 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=nc0}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=na}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=r1}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=Mns l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=Mns l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l25 lab=na}
 C {lab_pin.sym} 20 250 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=na}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=Mno l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=Mno l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 0 {name=l29 lab=pd}
 C {lab_pin.sym} 280 250 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 240 220 0 0 {name=l31 lab=na}
 C {lab_pin.sym} 280 220 0 0 {name=l32 lab=vss}
 T {master, three units, so a unit carries a third of the range current} 560 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=Mpd l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=Mpd l=3u w=72u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 540 250 0 0 {name=l34 lab=pd}
 C {lab_pin.sym} 500 220 0 0 {name=l35 lab=pd}
 C {lab_pin.sym} 540 220 0 0 {name=l36 lab=vdd}
-T {binary sources, unit 8 um by 1 um in weak inversion, vdsat under 0.1 V} 820 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=Mu5 l=1u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {binary sources, unit 24 um by 3 um in weak inversion: vdsat under 0.1 V, and long so that the current hardly follows vdd} 820 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=Mu5 l=3u w=768u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 800 250 0 0 {name=l38 lab=n5}
 C {lab_pin.sym} 760 220 0 0 {name=l39 lab=pd}
 C {lab_pin.sym} 800 220 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mu4 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mu4 l=3u w=384u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1060 250 0 0 {name=l42 lab=n4}
 C {lab_pin.sym} 1020 220 0 0 {name=l43 lab=pd}
 C {lab_pin.sym} 1060 220 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=Mu3 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=Mu3 l=3u w=192u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1320 250 0 0 {name=l46 lab=n3}
 C {lab_pin.sym} 1280 220 0 0 {name=l47 lab=pd}
 C {lab_pin.sym} 1320 220 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mu2 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mu2 l=3u w=96u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l50 lab=n2}
 C {lab_pin.sym} -20 440 0 0 {name=l51 lab=pd}
 C {lab_pin.sym} 20 440 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=Mu1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=Mu1 l=3u w=48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 280 470 0 0 {name=l54 lab=n1}
 C {lab_pin.sym} 240 440 0 0 {name=l55 lab=pd}
 C {lab_pin.sym} 280 440 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=Mu0 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=Mu0 l=3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 540 470 0 0 {name=l58 lab=n0}
 C {lab_pin.sym} 500 440 0 0 {name=l59 lab=pd}
