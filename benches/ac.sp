@@ -24,6 +24,9 @@ rin sn inn 50
 cop outp 0 50f
 con outn 0 50f
 
+* the comparator's output latch is bistable while its clock is low; start it low
+.nodeset v(xdut.xcmp.q)=0
+
 .control
 op
 let vcm0 = v(vcm)

@@ -23,6 +23,9 @@ rin sn inn 50 noisy=0
 cop outp 0 50f
 con outn 0 50f
 
+* the comparator's output latch is bistable while its clock is low; start it low
+.nodeset v(xdut.xcmp.q)=0
+
 .control
 noise v(outp,outn) vd lin 1 100meg 100meg
 setplot noise1

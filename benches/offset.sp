@@ -2,24 +2,24 @@
 * and at the 100 mVpp operating point, where the bleeds carry most of the load current
 .include spice/vga_core.spice
 
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 vin_diff=0 control=0
 
 vsup vdd 0 {vdd}
+vsupd vddd 0 {vddd}
 ven en 0 {vddd}
 vhi hi 0 {vddd}
 vlo lo 0 0
-vc5 c5 0 {vddd*b5}
-vc4 c4 0 {vddd*b4}
-vc3 c3 0 {vddd*b3}
-vc2 c2 0 {vddd*b2}
-vc1 c1 0 {vddd*b1}
-vc0 c0 0 {vddd*b0}
-vcb5 cb5 0 {vddd*(1-b5)}
-vcb4 cb4 0 {vddd*(1-b4)}
-vcb3 cb3 0 {vddd*(1-b3)}
-vcb2 cb2 0 {vddd*(1-b2)}
-vcb1 cb1 0 {vddd*(1-b1)}
-vcb0 cb0 0 {vddd*(1-b0)}
+vc5 c5 0 0
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vcb5 cb5 0 {vddd}
+vcb4 cb4 0 {vddd}
+vcb3 cb3 0 {vddd}
+vcb2 cb2 0 {vddd}
+vcb1 cb1 0 {vddd}
+vcb0 cb0 0 {vddd}
 
 * the signal path with its bias and loads; vctl is set by the bench in place of the loop
 xbias vdd 0 en ictl idet iota idac bias_gen
@@ -28,47 +28,53 @@ xdet vdd 0 outp outn vdp vdn idet detector
 rota iota 0 50k
 xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo cal_switch
 xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
-vctl vctl 0 {control}
+vctl vctl 0 0
 cop outp 0 50f
 con outn 0 50f
 
 * mixer at vcm, 50 ohm a side
-bip spb 0 v = v(vcm) + vin_diff/2
-bin snb 0 v = v(vcm) - vin_diff/2
-vap spb sp dc 0 ac 0.5
-van snb sn dc 0 ac -0.5
+bip spb 0 v = v(vcm)
+bin snb 0 v = v(vcm)
+vdp spb spc dc 0
+vdn snb snc dc 0
+vap spc sp dc 0 ac 0.5
+van snc sn dc 0 ac -0.5
 rip sp inp 50
 rin sn inn 50
 
+* the comparator's output latch is bistable while its clock is low; start it low
+.nodeset v(xcmp.q)=0
+
 .control
-* trim search at maximum gain
-foreach bit b5 b4 b3 b2 b1 b0
-  alterparam $bit = 0
-end
-foreach bit b5 b4 b3 b2 b1 b0
-  alterparam $bit = 1
-  reset
+op
+let high = v(vddd)
+set high = $&high
+
+* trim search at maximum gain: a set bit raises the output, so a positive output clears it
+foreach bit 5 4 3 2 1 0
+  alter vc$bit dc = $high
+  alter vcb$bit dc = 0
   op
   let out = v(outp) - v(outn)
   if out > 0
-    alterparam $bit = 0
+    alter vc$bit dc = 0
+    alter vcb$bit dc = $high
   end
 end
 
 * control voltage of the 100 mVpp point, where the chain gain at 200 MHz is 0 dB
 set low = 0
-set high = 0.6
+set high_control = 0.6
 repeat 14
-  let middle = ($low + $high)/2
+  let middle = ($low + $high_control)/2
   set middle = $&middle
-  alterparam control = $middle
-  reset
+  alter vctl dc = $middle
   ac lin 1 200meg 200meg
   let gain = db(v(outp) - v(outn))
   if gain > 0
     set low = $middle
   else
-    set high = $middle
+    set high_control = $middle
   end
   destroy
 end
@@ -76,14 +82,15 @@ set agc_control = $low
 
 set worst = 0
 foreach point 0 $agc_control
-  alterparam control = $point
-  alterparam vin_diff = 1m
-  reset
+  alter vctl dc = $point
+  * the sources sit between the mixer and the input, so a negative value raises the input
+  alter vdp dc = -0.5m
+  alter vdn dc = 0.5m
   op
   let plus = v(outp) - v(outn)
   set plus = $&plus
-  alterparam vin_diff = -1m
-  reset
+  alter vdp dc = 0.5m
+  alter vdn dc = -0.5m
   op
   let minus = v(outp) - v(outn)
   let gain = ($plus - minus)/2m

@@ -34,6 +34,9 @@ con outn 0 50f
 
 .save v(done) v(vdd) v(vddd) i(vsup) i(vsupd)
 .tran 0.5n {t_stop}
+* the comparator's output latch is bistable while its clock is low; start it low
+.nodeset v(xdut.xcmp.q)=0
+
 .control
 run
 let half = v(vddd)[0]/2

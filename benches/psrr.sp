@@ -2,7 +2,7 @@
 .include spice/vga_core.spice
 .include spice/belvar.spice
 
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 shift=0
+.param shift=0
 
 vsrc vsrc 0 dc {vdd} ac 1
 rsup vsrc vdd 1
@@ -12,12 +12,12 @@ ren en_s en 1k
 vset vset 0 0.25
 vhi hi 0 {vddd}
 vlo lo 0 0
-vc5 c5 0 {vddd*b5}
-vc4 c4 0 {vddd*b4}
-vc3 c3 0 {vddd*b3}
-vc2 c2 0 {vddd*b2}
-vc1 c1 0 {vddd*b1}
-vc0 c0 0 {vddd*b0}
+vc5 c5 0 0
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
 
 * loop clamped at maximum gain, comparator off, input short open as after calibration
 xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c4 c3 c2 c1 c0
@@ -31,26 +31,30 @@ rin sn inn 50
 cop outp 0 50f
 con outn 0 50f
 
+* the comparator's output latch is bistable while its clock is low; start it low
+.nodeset v(xdut.xcmp.q)=0
+
 .control
 set worst = -1000
 foreach shift -0.03 0.03
   alterparam shift = $shift
-  alterparam b5 = 0
-  alterparam b4 = 0
-  alterparam b3 = 0
-  alterparam b2 = 0
-  alterparam b1 = 0
-  alterparam b0 = 0
-  foreach bit b5 b4 b3 b2 b1 b0
-    alterparam $bit = 1
-    reset
+  reset
+  op
+  let high = v(vddd)
+  set high = $&high
+  foreach bit vc5 vc4 vc3 vc2 vc1 vc0
+    alter $bit dc = 0
+  end
+
+  * trim search: a set bit raises the output, so a positive output clears it
+  foreach bit vc5 vc4 vc3 vc2 vc1 vc0
+    alter $bit dc = $high
     op
     let out = v(outp) - v(outn)
     if out > 0
-      alterparam $bit = 0
+      alter $bit dc = 0
     end
   end
-  reset
   op
   let code = 32*(v(c5) gt 0.5) + 16*(v(c4) gt 0.5) + 8*(v(c3) gt 0.5) + 4*(v(c2) gt 0.5) + 2*(v(c1) gt 0.5) + (v(c0) gt 0.5)
   let out = v(outp) - v(outn)

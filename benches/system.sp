@@ -38,6 +38,9 @@ con outn 0 50f
 
 .save v(vddd) v(outp) v(outn) v(amp) v(xdut.vctl) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .tran 0.5n {t_stop}
+* the comparator's output latch is bistable while its clock is low; start it low
+.nodeset v(xdut.xcmp.q)=0
+
 .control
 run
 let half = v(vddd)[0]/2

@@ -2,7 +2,7 @@
 .include spice/vga_core.spice
 .include spice/belvar.spice
 
-.param fclk=50meg t_en=0.1u t_pre=1.2u t_wait_end=1.42u t_plus=1.9u t_minus=2.2u t_stop=2.5u
+.param fclk=50meg t_en=0.1u t_pre=1.2u t_wait_end=1.42u t_plus=1.9u t_minus=2.06u t_stop=2.22u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -42,6 +42,9 @@ vmark mark 0 pwl(0 0 {t_pre} 0 {t_pre+1n} 1 {t_wait_end} 1 {t_wait_end+1n} 0 {t_
 
 .save v(vddd) v(outp) v(outn) v(mark) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .tran 0.5n {t_stop}
+* the comparator's output latch is bistable while its clock is low; start it low
+.nodeset v(xdut.xcmp.q)=0
+
 .control
 run
 let half = v(vddd)[0]/2

@@ -124,15 +124,18 @@ Second review
      - The trim is judged with the bleeds off; at the 100 mVpp point a 1
        percent bleed mismatch gives about 4 mV at the input.
      - serious
-     - Bleeds are strong-inversion devices of 14 um2 with their diode in
-       gain_ctrl. No budget for bleed mismatch is written yet.
-     - not built yet: the offset at the 100 mVpp point is not measured in the
-       trim samples (pending).
+     - The case held (3.98 mV in 3 of 12 samples at tt). Bleeds grew to
+       280 um2 and the loads to 2.5 um wide, for 2.75 mV worst.
+     - offset bench, the project's own row offset_agc_point: each sample is
+       trimmed by a dc search at maximum gain and its offset read there and at
+       the vctl of the 100 mVpp point, the larger printed; 12 samples at tt.
    * - 3
      - At mid code the dac's supply path is common mode and cancels, which a
        calibrated part with offset never uses.
      - serious
-     - None needed in the circuit.
+     - The case held: samples trimmed far from mid scale miss -30 dB at
+       ss_cold. Three attempts on the trim dac's supply dependence are in
+       runs/psrr_attempts.rst; the row is open and listed.
      - psrr bench finds each sample's own code by a dc search before its ac
        run, with bias_gen and trim_dac as transistors.
    * - 4
