@@ -44,14 +44,18 @@ proc table {name} {
     return [measure::read_table [file join $work $name]]
 }
 
-# the signal path and its bias as in belvar, loaded by the detector and 50 fF
-set path_circuit {
+# the signal path and its bias as in belvar: code 100000, range 01
+set core_circuit {
 vsup vdd 0 {vdd}
 ven en 0 {vddd}
 vhi hi 0 {vddd}
 vlo lo 0 0
 xbias vdd 0 en ictl idet iota idac bias_gen
 xcore vdd 0 inp inn outp outn vctl ictl idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi vcm vga_core
+}
+
+# loaded by the detector and 50 fF
+set path_circuit [string cat $core_circuit {
 xdet vdd 0 outp outn vdp vdn idet detector
 xota vdd 0 vdp vdn vset ota_out iota error_ota
 vset vset 0 0.25
@@ -61,7 +65,7 @@ cop outp 0 50f
 con outn 0 50f
 rip sp inp 50
 rin sn inn 50
-}
+}]
 
 # gain law: chain gain at the carrier against vctl, input common mode at vcm
 set sweep {}
@@ -166,14 +170,8 @@ proc detector_amplitude {target} {
 
 # the set-point pair balances the detector pair at a difference found by a dc sweep of the ota
 proc ota_circuit {vset vctl} {
-    global detector_cm
-    return [subst -nocommands {
-vsup vdd 0 {vdd}
-ven en 0 {vddd}
-vhi hi 0 {vddd}
-vlo lo 0 0
-xbias vdd 0 en ictl idet iota idac bias_gen
-xcore vdd 0 inp inn outp outn vctl ictl idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi vcm vga_core
+    global core_circuit detector_cm
+    return [string cat $core_circuit [subst -nocommands {
 xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo cal_switch
 vip inp 0 0.33
 vin inn 0 0.33
@@ -186,7 +184,7 @@ vset vset 0 $vset
 xota vdd 0 vdp vdn vset vctl iota error_ota
 lhold vctl vh 1e6
 vh vh 0 $vctl
-}]
+}]]
 }
 
 set points {}

@@ -130,8 +130,8 @@ Acquisition too slow at ss_hot
   133 mVpp when the level was read, for a spread of 1.61 dB (system bench).
   After done, vctl has to slew from the clamp at vss into the control range on
   the OTA's net current of about 5 uA. The 20 mVpp segment now lasts 2.2 us,
-  which gives 0.32 dB at ss_hot. The steering reference was also lowered to
-  0.7 vcm, which shortened the slew.
+  which gives 0.32 dB at ss_hot. Before this, the steering reference had been
+  lowered to 0.7 vcm, which shortened the slew at tt.
 
 Loop gain parser
   The first loop bench read its sweep results from ngspice's standard output,
