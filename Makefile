@@ -1,3 +1,4 @@
+.SECONDEXPANSION:
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -8,11 +9,15 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := build/cosim/sar_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYSTEM_RUN := build/signoff/belvar.sim.system/spec/system/tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
-.PHONY: all netlists cosim system test signoff clean
+.PHONY: all netlists layout pex layout-png cosim system test signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim system
+all: netlists layout pex cosim system
 
 netlists: $(NETLISTS)
 
@@ -22,6 +27,33 @@ build/xschem/%.spice: xschem/%.sch
 	-@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat $(@D)/$*.log; rm -f $@; exit 1; }
+
+# each layout script draws its cell in its own folder and writes CELL.gds there
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/$$(notdir $$*).tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for $(notdir $(@D))"; tail -20 $(@D)/magic.log; exit 1; }
+
+# extracted netlists with capacitance, flattened and with parallel fingers merged
+pex: $(EXTRACTED)
+
+build/layout/%_pex.spice: build/layout/%.gds build/xschem/$$(notdir $$*).spice scripts/pex_extract.tcl scripts/pex.tcl
+	cd $(@D) && LAYOUT_GDS=$(CURDIR)/$< LAYOUT_CELL=$(notdir $*) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/pex_extract.tcl < /dev/null > extract.log 2>&1
+	@test -s $(@D)/$(notdir $*)_magic.spice || { echo "magic extracted nothing from $(notdir $*)"; tail -20 $(@D)/extract.log; exit 1; }
+	tclsh scripts/pex.tcl $(@D)/$(notdir $*)_magic.spice build/xschem/$(notdir $*).spice $(notdir $*) $@
+
+# pictures of the drawn cells for the datasheet; magic takes its layer colours from a display, so it runs under xvfb
+layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
+
+doc/%_layout.png: build/layout/$$*/$$*.gds scripts/layout_plot.tcl
+	@mkdir -p build/plots
+	cd build/plots && LAYOUT_GDS=$(CURDIR)/$< LAYOUT_CELL=$* \
+	  xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/layout_plot.tcl < /dev/null > $*_plot.log 2>&1
+	@test -s build/plots/$*.pnm || { echo "magic wrote no picture of $*"; tail -20 build/plots/$*_plot.log; exit 1; }
+	convert build/plots/$*.pnm -resize 640x640 -colors 32 PNG8:$@
 
 cosim: $(COSIM)
 
@@ -38,7 +70,7 @@ build/plots/system_tt.png: netlists cosim
 	@mkdir -p $(@D)
 	gnuplot -e "data='$(SYSTEM_RUN)/system.dat'; output='$@'" scripts/system_plot.gp
 
-test: netlists cosim
+test: netlists layout pex cosim
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,6 +1,6 @@
 * belvar ac: signal path at maximum gain, input common mode at both ends of its window
 .include spice/vga_core.spice
-.include spice/belvar.spice
+.include spice/belvar_analog.spice
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -8,13 +8,21 @@ ven en_s 0 {vddd}
 ren en_s en 1k
 vset vset 0 0.25
 
-* static logic levels: code 100000, range 01, loop clamped at maximum gain, comparator off
-vc5 c5 0 {vddd}
-vc0 c0 0 0
+* static logic levels: loop clamped at maximum gain, comparator off; code and range as parameters
+.param code=32 range1=0 range0=1
+.func bit(weight) {vddd*(floor(code/weight) - 2*floor(code/(2*weight)))}
+vc5 c5 0 {bit(32)}
+vc4 c4 0 {bit(16)}
+vc3 c3 0 {bit(8)}
+vc2 c2 0 {bit(4)}
+vc1 c1 0 {bit(2)}
+vc0 c0 0 {bit(1)}
+vr1 r1 0 {vddd*range1}
+vr0 r0 0 {vddd*range0}
 vhi hi 0 {vddd}
 vlo lo 0 0
-xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c0 c0 c0 c0 c0
-+ lo hi lo lo cmp belvar
+xdut vdd 0 vddd inp inn outp outn vset vcm en r1 r0 c5 c4 c3 c2 c1 c0
++ lo hi lo lo cmp belvar_analog
 
 * mixer: 50 ohm a side; its common mode follows vcm within 30 mV
 vip sp 0 dc 0.33 ac 0.5
@@ -25,7 +33,7 @@ cop outp 0 50f
 con outn 0 50f
 
 * the comparator's output latch is bistable while its clock is low; start it low
-.nodeset v(xdut.xcmp.q)=0
+.nodeset v(xdut.cmp_q)=0
 
 .control
 op

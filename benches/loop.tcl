@@ -59,7 +59,7 @@ set path_circuit [string cat $core_circuit {
 xdet vdd 0 outp outn vdp vdn idet detector
 xota vdd 0 vdp vdn vset ota_out iota error_ota
 vset vset 0 0.25
-xsw 0 inp inn ota_out outp outn cmp_p cmp_n lo lo lo cal_switch
+xsw 0 inp inn ota_out outp outn cmp_p cmp_n lo lo lo hi cal_switch
 xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
 cop outp 0 50f
 con outn 0 50f
@@ -172,7 +172,7 @@ proc detector_amplitude {target} {
 proc ota_circuit {vset vctl} {
     global core_circuit detector_cm
     return [string cat $core_circuit [subst -nocommands {
-xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo cal_switch
+xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo hi cal_switch
 vip inp 0 0.33
 vin inn 0 0.33
 rnd idet 0 20k

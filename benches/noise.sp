@@ -1,6 +1,6 @@
 * belvar noise: signal path at maximum gain, input-referred noise at 100 MHz from .noise
 .include spice/vga_core.spice
-.include spice/belvar.spice
+.include spice/belvar_analog.spice
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -11,7 +11,7 @@ vhi hi 0 {vddd}
 vlo lo 0 0
 vc0 c0 0 0
 xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi hi c0 c0 c0 c0 c0
-+ lo hi lo lo cmp belvar
++ lo hi lo lo cmp belvar_analog
 
 * mixer at vcm, 50 ohm a side; the source resistors are made noiseless so the figure is the amplifier's own
 vd d 0 dc 0 ac 1
@@ -24,7 +24,7 @@ cop outp 0 50f
 con outn 0 50f
 
 * the comparator's output latch is bistable while its clock is low; start it low
-.nodeset v(xdut.xcmp.q)=0
+.nodeset v(xdut.cmp_q)=0
 
 .control
 noise v(outp,outn) vd lin 1 100meg 100meg

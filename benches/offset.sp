@@ -26,7 +26,7 @@ xbias vdd 0 en ictl idet iota idac bias_gen
 xcore vdd 0 inp inn outp outn vctl ictl idac hi lo c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vcm vga_core
 xdet vdd 0 outp outn vdp vdn idet detector
 rota iota 0 50k
-xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo cal_switch
+xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo hi cal_switch
 xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
 vctl vctl 0 0
 cop outp 0 50f
@@ -43,7 +43,7 @@ rip sp inp 50
 rin sn inn 50
 
 * the comparator's output latch is bistable while its clock is low; start it low
-.nodeset v(xcmp.q)=0
+.nodeset v(cmp_q)=0
 
 .control
 op

@@ -1,6 +1,6 @@
 * belvar psrr: maximum gain, each sample trimmed by its own dc search, ac on vdd through 1 ohm
 .include spice/vga_core.spice
-.include spice/belvar.spice
+.include spice/belvar_analog.spice
 
 .param shift=0
 
@@ -21,7 +21,7 @@ vc0 c0 0 0
 
 * loop clamped at maximum gain, comparator off, input short open as after calibration
 xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c4 c3 c2 c1 c0
-+ lo hi lo lo cmp belvar
++ lo hi lo lo cmp belvar_analog
 
 * mixer at vcm + shift, 50 ohm a side
 bip sp 0 v = v(vcm) + shift
@@ -32,7 +32,7 @@ cop outp 0 50f
 con outn 0 50f
 
 * the comparator's output latch is bistable while its clock is low; start it low
-.nodeset v(xdut.xcmp.q)=0
+.nodeset v(xdut.cmp_q)=0
 
 .control
 set worst = -1000

@@ -14,7 +14,7 @@ xcore vdd 0 vcm vcm outp outn vctl ctl idac vddd 0
 xdet vdd 0 outp outn vdp vdn det detector
 xota vdd 0 vdp vdn vset vctl ota error_ota
 vset vset 0 0.25
-xsw 0 vcm vcm vctl outp outn cmp_p cmp_n 0 vddd 0 cal_switch
+xsw 0 vcm vcm vctl outp outn cmp_p cmp_n 0 vddd 0 vddd cal_switch
 .ends powered
 
 * copy a: 1 us supply ramp, en rises at 2 us

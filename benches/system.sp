@@ -1,5 +1,6 @@
 * belvar system: enable, calibration with the input quiet, then 200 MHz at 20, 100 and 45 mVpp
 .include spice/vga_core.spice
+.include spice/belvar_analog.spice
 .include spice/belvar.spice
 
 .param fclk=50meg fsig=200meg t_en=0.1u t_tone=2u t_step=4.2u t_last=5.5u t_stop=6.6u
@@ -15,17 +16,7 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
 vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 
-* calibration logic through bridges; the analog side sees it through kit buffers on vddd
-abridge_in [clk en sar_cmp] [clk_d en_d cmp_d] to_logic
-.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-asar [clk_d en_d cmp_d] [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d] sar_cal
-.model sar_cal d_cosim simulation="$ROOT/build/cosim/sar_cal_cosim.so" delay=100p
-abridge_out [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d]
-+ [done cmp_clk cmp_en hold short c5 c4 c3 c2 c1 c0] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-
-xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c4 c3 c2 c1 c0
-+ short hold cmp_en cmp_clk sar_cmp belvar
+xdut vdd 0 vddd inp inn outp outn vcm vset en clk lo hi done belvar
 
 * mixer: 50 ohm a side, common mode following vcm, tone steps between the three levels
 bamp amp 0 v = pwl(time, 0, 0, {t_tone}, 0, {t_tone+1n}, 0.02, {t_step}, 0.02, {t_step+1n}, 0.1, {t_last}, 0.1, {t_last+1n}, 0.045, {t_stop}, 0.045)
@@ -36,10 +27,12 @@ rin sn inn 50
 cop outp 0 50f
 con outn 0 50f
 
-.save v(vddd) v(outp) v(outn) v(amp) v(xdut.vctl) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-.tran 0.5n {t_stop}
+.save v(vddd) v(outp) v(outn) v(amp) v(xdut.xana.vctl) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+* the default relative tolerance: 1e-4 took a third longer here and moved no figure
+.options reltol=1e-3
+.tran 5n {t_stop}
 * the comparator's output latch is bistable while its clock is low; start it low
-.nodeset v(xdut.xcmp.q)=0
+.nodeset v(xdut.xana.cmp_q)=0
 
 .control
 run
@@ -50,11 +43,11 @@ echo "done_us = $&done_us"
 let vout = v(outp) - v(outn)
 let vcmo = (v(outp) + v(outn))/2
 let amp = v(amp)
-let vctl = v(xdut.vctl)
+let vctl = v(xdut.xana.vctl)
 set wr_singlescale
 set wr_vecnames
 wrdata system.dat vout vcmo amp vctl
-let code = 32*(v(c5) gt 0.5) + 16*(v(c4) gt 0.5) + 8*(v(c3) gt 0.5) + 4*(v(c2) gt 0.5) + 2*(v(c1) gt 0.5) + (v(c0) gt 0.5)
+let code = 32*(v(xdut.code5) gt 0.5) + 16*(v(xdut.code4) gt 0.5) + 8*(v(xdut.code3) gt 0.5) + 4*(v(xdut.code2) gt 0.5) + 2*(v(xdut.code1) gt 0.5) + (v(xdut.code0) gt 0.5)
 let trim_code = code[length(code) - 1]
 echo "trim_code = $&trim_code"
 .endc

@@ -1,5 +1,6 @@
 * belvar trim: calibration with the input quiet, then plus and minus 1 mV at the input
 .include spice/vga_core.spice
+.include spice/belvar_analog.spice
 .include spice/belvar.spice
 
 .param fclk=50meg t_en=0.1u t_pre=1.2u t_wait_end=1.42u t_plus=1.9u t_minus=2.06u t_stop=2.22u
@@ -7,25 +8,17 @@
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
 vset vset 0 0.25
-vhi hi 0 {vddd}
-vlo lo 0 0
+* range 01 unless a recorded run sets it
+.param range1=0 range0=1
+vr1 r1 0 {vddd*range1}
+vr0 r0 0 {vddd*range0}
 
 * enable and clock with real edges
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
 vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 
-* calibration logic through bridges; the analog side sees it through kit buffers on vddd
-abridge_in [clk en sar_cmp] [clk_d en_d cmp_d] to_logic
-.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-asar [clk_d en_d cmp_d] [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d] sar_cal
-.model sar_cal d_cosim simulation="$ROOT/build/cosim/sar_cal_cosim.so" delay=100p
-abridge_out [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d]
-+ [done cmp_clk cmp_en hold short c5 c4 c3 c2 c1 c0] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-
-xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c4 c3 c2 c1 c0
-+ short hold cmp_en cmp_clk sar_cmp belvar
+xdut vdd 0 vddd inp inn outp outn vcm vset en clk r1 r0 done belvar
 
 * mixer at the top of its common-mode window, vcm + 30 mV, 50 ohm a side
 bstep step 0 v = pwl(time, 0, 0, {t_plus}, 0, {t_plus+1n}, 1m, {t_minus}, 1m, {t_minus+1n}, -1m, {t_stop}, -1m)
@@ -40,10 +33,12 @@ con outn 0 50f
 vmark mark 0 pwl(0 0 {t_pre} 0 {t_pre+1n} 1 {t_wait_end} 1 {t_wait_end+1n} 0 {t_plus} 0 {t_plus+1n} 2
 + {t_minus} 2 {t_minus+1n} 3 {t_stop} 3)
 
-.save v(vddd) v(outp) v(outn) v(mark) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-.tran 0.5n {t_stop}
+.save v(vddd) v(outp) v(outn) v(mark) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+* the default relative tolerance: 1e-4 took a third longer here and moved no figure
+.options reltol=1e-3
+.tran 5n {t_stop}
 * the comparator's output latch is bistable while its clock is low; start it low
-.nodeset v(xdut.xcmp.q)=0
+.nodeset v(xdut.xana.cmp_q)=0
 
 .control
 run
@@ -56,7 +51,7 @@ let mark = v(mark)
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat vout mark
-let code = 32*(v(c5) gt 0.5) + 16*(v(c4) gt 0.5) + 8*(v(c3) gt 0.5) + 4*(v(c2) gt 0.5) + 2*(v(c1) gt 0.5) + (v(c0) gt 0.5)
+let code = 32*(v(xdut.code5) gt 0.5) + 16*(v(xdut.code4) gt 0.5) + 8*(v(xdut.code3) gt 0.5) + 4*(v(xdut.code2) gt 0.5) + 2*(v(xdut.code1) gt 0.5) + (v(xdut.code0) gt 0.5)
 let trim_code = code[length(code) - 1]
 echo "trim_code = $&trim_code"
 .endc

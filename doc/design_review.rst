@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by reading it against the specification,
 working concrete cases by hand. A second reading of the plan later added four
-cases. The table keeps each finding, the fix that the design carries and the
-run that covers it. A run named here prints its figure in the log of that
+cases, and a review of the first cut, which read its netlists, logs and
+waveforms, added five more. The table keeps each finding, the fix that the
+design carries and the run that covers it. A run named here prints its figure in the log of that
 bench (``build/signoff/belvar/spec/BENCH/CORNER``); rows not yet covered are
 listed in ``signoff/pending``.
 
@@ -50,8 +51,8 @@ First review
        exceeds 1.5 mV with 35 percent probability.
      - serious
      - PMOS input pair of 50 um2 or more a device, L of 0.5 um or more.
-     - comparator bench, 12 samples at four corners. The 300-sample make
-       target waits for the corners work and is listed as pending.
+     - comparator bench, 12 samples at four corners; ``make comparator-300``
+       records 300 samples at tt in runs/comparator_300.md.
    * - 5
      - At 100 MHz the 64-clock wait is 0.64 us, shorter than the 1 us start-up
        limit.
@@ -74,8 +75,10 @@ First review
      - serious
      - The trim dac steers into the stage 1 source nodes, where I Rs/2 acts at
        the input at any gain. Detector AC coupled.
-     - the recorded make target with the loop held at the 100 mVpp point is
-       not built yet (pending).
+     - ``make trim-agc-point`` records the trim bench with a 100 mVpp tone
+       holding the loop, 12 samples at tt, in runs/trim_agc_point.md; the
+       offset bench holds the same case at every corner in CI (row
+       offset_agc_point).
    * - 8
      - With en high while the supplies ramp, the logic can wake released or
        with any code.
@@ -90,8 +93,9 @@ First review
      - Full scale 0.2 mA at range 01, taken from the stage 1 tails (stage 1's
        0.1 mA tail share is off and the dac supplies it). Range 0.5 to 2
        times.
-     - psrr and trim benches print the code found. The recorded make target at
-       range 11 and both code ends at ss_cold is not built yet (pending).
+     - psrr and trim benches print the code found. ``make dac-range11``
+       records ac at range 11 with codes 000000 and 111111 and the trim bench
+       at range 11, 12 samples, both at ss_cold, in runs/dac_range11.md.
    * - 10
      - A tone present during calibration passes the shunt short.
      - moderate
@@ -145,3 +149,57 @@ Second review
      - Short tails (0.13 um) keep the gate capacitance low.
      - loop bench multiplies in the measured response from vctl to the tail
        gate voltage at each operating point.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Every deck set a nodeset on the comparator's latch through a port
+       name, which ngspice ignored with a warning, so the latch's start state
+       was never set.
+     - moderate
+     - The nodeset names the parent's net (cmp_q).
+     - every bench log of the CI run, read for 'non-existent' and 'ignored'.
+   * - 12
+     - The comparator's inputs floated on their capacitors once the
+       isolation switches opened, and the operating point of the system,
+       trim and psrr benches needed ngspice's transient fallback.
+     - moderate
+     - Two small NMOS switches in cal_switch hold the inputs at vss while
+       cmp_en is low, driven by a kit inverter on vddd.
+     - the CI run's notes: no transient fallback on any bench.
+   * - 13
+     - The 20 um input short left about half of a source offset across the
+       input during calibration, so the trim took it as belvar's own.
+     - serious
+     - The short is 360 um wide (about 7 ohm at ss_hot), so calibration sees
+       under a tenth of a source offset.
+     - shunt bench, the project's own row source_offset_trimmed, at every
+       corner, with plus and minus 3 mV at the source.
+   * - 14
+     - The analog top exposed the logic's inner pins, and three decks carried
+       copies of the d_cosim and bridge block.
+     - moderate
+     - belvar is now the IP's top with exactly the ports of the port table,
+       holding the logic through d_cosim, its bridges and a kit buffer on
+       done. The analog top is belvar_analog.
+     - system, trim and power benches instantiate belvar.
+   * - 15
+     - CI took 24.5 minutes on 8 shared cores before any drawn cell, and the
+       system bench alone 12 minutes at ss_hot.
+     - serious
+     - The comparator bench decides 36 times a direction instead of 72. The
+       system, trim and power benches run at ngspice's default relative
+       tolerance and a 5 ns step bound, which moved no figure. The clock no
+       longer passes a kit buffer that only the bridge read. The drawn cells
+       are simulated from a flat extraction whose parallel fingers are merged.
+     - the closing note's wall times.

@@ -1,36 +1,16 @@
-* belvar analog top: signal path, agc, calibration front end and the logic's drivers on vddd
-* the sar_* pins meet the calibration logic, which the testbench supplies
-.subckt belvar vdd vss vddd inp inn outp outn vset vcm en range1 range0
-+ sar_code5 sar_code4 sar_code3 sar_code2 sar_code1 sar_code0
-+ sar_short sar_hold sar_cmp_en sar_cmp_clk sar_cmp
-xbias vdd vss en ictl idet iota idac bias_gen
-xcore vdd vss inp inn outp outn vctl ictl idac range0 range1
-+ b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vcm vga_core
+* belvar: the analog top with its calibration logic, run through d_cosim
+.subckt belvar vdd vss vddd inp inn outp outn vcm vset en clk range1 range0 done
+xana vdd vss vddd inp inn outp outn vset vcm en range1 range0
++ code5 code4 code3 code2 code1 code0 short hold cmp_en cmp_clk cmp belvar_analog
 
-* agc loop
-xdet vdd vss outp outn vdp vdn idet detector
-xota vdd vss vdp vdn vset vctl iota error_ota
+xbdn done done_int vddd vss sg13g2_buf_1
 
-* calibration front end
-xsw vss inp inn vctl outp outn cmp_p cmp_n short hold cmp_en cal_switch
-xcmp vdd vss cmp_clk cmp_p cmp_n cmp_q strongarm
-
-* logic drivers on vddd
-xdb5 b5 sar_code5 vddd vss sg13g2_buf_1
-xdb4 b4 sar_code4 vddd vss sg13g2_buf_1
-xdb3 b3 sar_code3 vddd vss sg13g2_buf_1
-xdb2 b2 sar_code2 vddd vss sg13g2_buf_1
-xdb1 b1 sar_code1 vddd vss sg13g2_buf_1
-xdb0 b0 sar_code0 vddd vss sg13g2_buf_1
-xdi5 bb5 sar_code5 vddd vss sg13g2_inv_1
-xdi4 bb4 sar_code4 vddd vss sg13g2_inv_1
-xdi3 bb3 sar_code3 vddd vss sg13g2_inv_1
-xdi2 bb2 sar_code2 vddd vss sg13g2_inv_1
-xdi1 bb1 sar_code1 vddd vss sg13g2_inv_1
-xdi0 bb0 sar_code0 vddd vss sg13g2_inv_1
-xdsh short sar_short vddd vss sg13g2_buf_1
-xdho hold sar_hold vddd vss sg13g2_buf_1
-xden cmp_en sar_cmp_en vddd vss sg13g2_buf_1
-xdck cmp_clk sar_cmp_clk vddd vss sg13g2_buf_2
-xdq sar_cmp cmp_q vddd vss sg13g2_buf_1
+* logic, with explicit bridge and gate delays
+abridge_in [clk en cmp] [clk_d en_d cmp_d] belvar_to_logic
+.model belvar_to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+asar [clk_d en_d cmp_d] [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d] belvar_sar_cal
+.model belvar_sar_cal d_cosim simulation="$ROOT/build/cosim/sar_cal_cosim.so" delay=100p
+abridge_out [done_d cmpclk_d cmpen_d hold_d short_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [done_int cmp_clk cmp_en hold short code5 code4 code3 code2 code1 code0] belvar_to_analog
+.model belvar_to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 .ends belvar

@@ -16,8 +16,9 @@ C {iopin.sym} -400 -90 0 0 {name=p8 lab=cmpn}
 C {ipin.sym} -400 -60 0 0 {name=p9 lab=short}
 C {ipin.sym} -400 -30 0 0 {name=p10 lab=hold}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=cmp_en}
-T {input shunt, 60 ohm at 0.3 V common mode} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Msh l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} -400 30 0 0 {name=p12 lab=cmp_enb}
+T {input shunt, 7 ohm at ss_hot, so that calibration sees under a tenth of a source offset} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Msh l=0.13u w=360u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=inn}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=short}
@@ -39,3 +40,14 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=cmpn}
 C {lab_pin.sym} 760 0 0 0 {name=l15 lab=cmp_en}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
+T {comparator inputs held at vss while isolated, so no node floats} 1040 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=Mhp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=cmpp}
+C {lab_pin.sym} 1060 30 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=cmp_enb}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=Mhn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=cmpn}
+C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=cmp_enb}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}

@@ -66,49 +66,51 @@ C {lab_pin.sym} 280 250 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 240 220 0 0 {name=l31 lab=na}
 C {lab_pin.sym} 280 220 0 0 {name=l32 lab=vss}
 T {master, three units, so a unit carries a third of the range current} 560 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=Mpd l=3u w=72u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=Mpd l=3u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 540 250 0 0 {name=l34 lab=pd}
 C {lab_pin.sym} 500 220 0 0 {name=l35 lab=pd}
 C {lab_pin.sym} 540 220 0 0 {name=l36 lab=vdd}
 T {binary sources, unit 24 um by 3 um in weak inversion: vdsat under 0.1 V, and long so that the current hardly follows vdd} 820 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=Mu5 l=3u w=768u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drawn as two 12 um fingers round the unit's drain, so every unit of the array has the same neighbours} 820 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=Mu5 l=3u w=768u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 800 250 0 0 {name=l38 lab=n5}
 C {lab_pin.sym} 760 220 0 0 {name=l39 lab=pd}
 C {lab_pin.sym} 800 220 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mu4 l=3u w=384u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mu4 l=3u w=384u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1060 250 0 0 {name=l42 lab=n4}
 C {lab_pin.sym} 1020 220 0 0 {name=l43 lab=pd}
 C {lab_pin.sym} 1060 220 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=Mu3 l=3u w=192u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=Mu3 l=3u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1320 250 0 0 {name=l46 lab=n3}
 C {lab_pin.sym} 1280 220 0 0 {name=l47 lab=pd}
 C {lab_pin.sym} 1320 220 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mu2 l=3u w=96u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mu2 l=3u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l50 lab=n2}
 C {lab_pin.sym} -20 440 0 0 {name=l51 lab=pd}
 C {lab_pin.sym} 20 440 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=Mu1 l=3u w=48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=Mu1 l=3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 280 470 0 0 {name=l54 lab=n1}
 C {lab_pin.sym} 240 440 0 0 {name=l55 lab=pd}
 C {lab_pin.sym} 280 440 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=Mu0 l=3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=Mu0 l=3u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 540 470 0 0 {name=l58 lab=n0}
 C {lab_pin.sym} 500 440 0 0 {name=l59 lab=pd}
 C {lab_pin.sym} 540 440 0 0 {name=l60 lab=vdd}
 T {steering pairs, a set bit sends its current to iup} 820 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=Msu5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {each pair is drawn as one two-finger device round its source, so the iup and idn sides mirror each other} 820 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=Msu5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 0 {name=l61 lab=n5}
 C {lab_pin.sym} 800 470 0 0 {name=l62 lab=iup}
 C {lab_pin.sym} 760 440 0 0 {name=l63 lab=bb5}
 C {lab_pin.sym} 800 440 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=Msd5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=Msd5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 0 {name=l65 lab=n5}
 C {lab_pin.sym} 1060 470 0 0 {name=l66 lab=idn}
 C {lab_pin.sym} 1020 440 0 0 {name=l67 lab=b5}
@@ -163,10 +165,3 @@ C {lab_pin.sym} 540 850 0 0 {name=l105 lab=n0}
 C {lab_pin.sym} 540 910 0 0 {name=l106 lab=idn}
 C {lab_pin.sym} 500 880 0 0 {name=l107 lab=b0}
 C {lab_pin.sym} 540 880 0 0 {name=l108 lab=vdd}
-T {estimated wire loads} 820 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 880 0 0 {name=Cwu model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 780 850 0 0 {name=l109 lab=iup}
-C {lab_pin.sym} 780 910 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 880 0 0 {name=Cwd model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 850 0 0 {name=l111 lab=idn}
-C {lab_pin.sym} 1040 910 0 0 {name=l112 lab=vss}

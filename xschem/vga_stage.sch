@@ -42,10 +42,13 @@ T {rs 60 ohm, gm rs/2 about 0.33} 1080 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1040 0 0 0 {name=Rrs w=5e-6 l=41.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l17 lab=srcp}
 C {lab_pin.sym} 1040 30 0 0 {name=l18 lab=srcn}
-T {cs 5.8 pF, zero 1/(rs cs) on the output pole} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=Ccs model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
+T {cs 5.8 pF, zero 1/(rs cs) on the output pole. Eight 21.89 um units, half of them each way round so that both source nodes see the same plates} 1340 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=Ccsp model=cap_cmim w=21.89e-6 l=21.89e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l19 lab=srcp}
 C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=srcn}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=Ccsn model=cap_cmim w=21.89e-6 l=21.89e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1560 -30 0 0 {name=l49 lab=srcn}
+C {lab_pin.sym} 1560 30 0 0 {name=l50 lab=srcp}
 T {pair, gm/id 14 at tt, vsg 0.6 V at ss_cold, n-well on its own source} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=Mpp l=0.13u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l21 lab=srcp}
@@ -57,34 +60,27 @@ C {lab_pin.sym} 280 190 0 0 {name=l25 lab=srcn}
 C {lab_pin.sym} 280 250 0 0 {name=l26 lab=outp}
 C {lab_pin.sym} 240 220 0 0 {name=l27 lab=inn}
 C {lab_pin.sym} 280 220 0 0 {name=l28 lab=srcn}
-T {loads 440 ohm, i_l rl = 0.33 V at tt; 2.5 um wide for matching} 560 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 520 220 0 0 {name=Rrlp w=2.5e-6 l=156e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {loads 440 ohm, i_l rl = 0.33 V at tt; 2.5 um wide for matching. Two interleaved bars a side, each 0.645 um short of half of 156 um to pay for the extra pair of end contacts} 560 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 520 220 0 0 {name=Rrlp1 w=2.5e-6 l=77.355e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 190 0 0 {name=l29 lab=outp}
-C {lab_pin.sym} 520 250 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rsil.sym} 780 220 0 0 {name=Rrln w=2.5e-6 l=156e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 250 0 0 {name=l30 lab=loadp}
+C {sg13g2_pr/rsil.sym} 520 330 0 0 {name=Rrlp2 w=2.5e-6 l=77.355e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 300 0 0 {name=l51 lab=loadp}
+C {lab_pin.sym} 520 360 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/rsil.sym} 780 220 0 0 {name=Rrln1 w=2.5e-6 l=77.355e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 190 0 0 {name=l31 lab=outn}
-C {lab_pin.sym} 780 250 0 0 {name=l32 lab=vss}
-T {bleeds, seven times the gain_ctrl diode; 280 um2 because at the 100 mVpp point their mismatch goes straight to the input} 1080 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mbp l=2u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 250 0 0 {name=l32 lab=loadn}
+C {sg13g2_pr/rsil.sym} 780 330 0 0 {name=Rrln2 w=2.5e-6 l=77.355e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 300 0 0 {name=l53 lab=loadn}
+C {lab_pin.sym} 780 360 0 0 {name=l54 lab=vss}
+T {bleeds, seven times the gain_ctrl diode; 280 um2 because at the 100 mVpp point their mismatch goes straight to the input. 16 fingers of 8.75 um rather than 28 of 5 um keep the bleed quad narrow, so the output tracks across it stay short} 1080 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mbp l=2u w=140u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1060 250 0 0 {name=l34 lab=outp}
 C {lab_pin.sym} 1020 220 0 0 {name=l35 lab=vbleed}
 C {lab_pin.sym} 1060 220 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=Mbn l=2u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=Mbn l=2u w=140u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1320 250 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1280 220 0 0 {name=l39 lab=vbleed}
 C {lab_pin.sym} 1320 220 0 0 {name=l40 lab=vdd}
-T {estimated wire loads} 40 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=Cwop model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 410 0 0 {name=l41 lab=outp}
-C {lab_pin.sym} 0 470 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 440 0 0 {name=Cwon model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 260 410 0 0 {name=l43 lab=outn}
-C {lab_pin.sym} 260 470 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 440 0 0 {name=Cwsp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 410 0 0 {name=l45 lab=srcp}
-C {lab_pin.sym} 520 470 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 440 0 0 {name=Cwsn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 410 0 0 {name=l47 lab=srcn}
-C {lab_pin.sym} 780 470 0 0 {name=l48 lab=vss}
