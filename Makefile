@@ -11,10 +11,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYSTEM_RUN := build/signoff/belvar.sim.system/spec/system/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+comma := ,
+JOBS ?= $(shell nproc)
+CROSSED := ff_hot_low,ss_cold_high,ss_cold_fastrc,ff_hot_slowrc,sf_cold,fs_hot
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
-.PHONY: all netlists layout pex layout-png cosim system test signoff clean
+.PHONY: all netlists layout pex layout-png cosim system test signoff clean records
+.PHONY: comparator-300 trim-agc-point dac-range11 crossed
 .DELETE_ON_ERROR:
 
 all: netlists layout pex cosim system
@@ -74,6 +78,35 @@ test: netlists layout pex cosim
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
+
+# runs too long for CI, recorded under runs/ with what the command printed, misses too
+define record
+	@mkdir -p runs build/runs
+	signoff sim -j $(JOBS) $(2) --out build/runs/$(1) > build/runs/$(1).log 2>&1; echo $$? > build/runs/$(1).status
+	{ echo "# $(3)"; echo; \
+	  echo "Written by \`make $(4)\` with \`signoff sim $(2)\`, which exited with status $$(cat build/runs/$(1).status)."; \
+	  echo "The block is what that command printed; the table and runs/$(1).csv are its spec/table.md and spec/values.csv."; \
+	  echo; echo '```'; cat build/runs/$(1).log; echo '```'; echo; cat build/runs/$(1)/spec/table.md; } > runs/$(1).md
+	cp build/runs/$(1)/spec/values.csv runs/$(1).csv
+	@test "$$(cat build/runs/$(1).status)" = 0
+endef
+
+records: comparator-300 trim-agc-point dac-range11 crossed
+
+comparator-300: netlists
+	$(call record,comparator_300,signoff/belvar.toml comparator --corner tt --samples 300,Comparator offset with 300 samples at tt,$@)
+
+trim-agc-point: netlists layout pex cosim
+	$(call record,trim_agc_point,runs/records.toml trim_agc --corner tt,Offset after calibration with the loop held at the 100 mVpp point,$@)
+
+dac-range11: netlists layout pex cosim
+	$(call record,dac_range11_ac,signoff/belvar.toml ac --corner ss_cold --at range1=1 --at range0=1 --at code=0$(comma)63,Signal path at range 11 and both code ends at ss_cold,$@)
+	$(call record,dac_range11_trim,signoff/belvar.toml trim --corner ss_cold --at range1=1 --at range0=1,Calibration at range 11 at ss_cold,$@)
+
+crossed: netlists layout pex cosim
+	$(call record,crossed_belvar,runs/belvar_crossed.toml ac shunt noise startup loop psrr offset comparator trim system --corner $(CROSSED) --samples 0,Block benches at crossed corners,$@)
+	$(call record,crossed_vga_stage,runs/vga_stage_crossed.toml stage --corner $(CROSSED),Gain stage at crossed corners,$@)
+	$(call record,crossed_trim_dac,runs/trim_dac_crossed.toml dac --corner $(CROSSED) --samples 0,Trim dac at crossed corners,$@)
 
 clean:
 	rm -rf build

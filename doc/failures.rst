@@ -2,12 +2,13 @@ Design failures
 ===============
 
 Each entry is a failure met while designing belvar: what failed, its cause and
-its fix. Every figure is schematic. Figures of the signal path, the loop and the
-simulation time come from the project's benches (``signoff sim
-signoff/belvar.toml BENCH --corner CORNER``, bench and corner named in the
-entry); those of the bias generator and the detector come from block runs of
-those cells in a development configuration with ideal bias sources, made while
-they were designed.
+its fix. Figures are schematic unless the entry says extracted. Figures of the
+signal path, the loop and the simulation time come from the project's benches
+(``signoff sim signoff/belvar.toml BENCH --corner CORNER``, bench and corner
+named in the entry); those of the bias generator and the detector come from
+block runs of those cells in a development configuration with ideal bias
+sources, made while they were designed. Layout entries come from
+``signoff run signoff/CELL.toml``.
 
 Signal path
 -----------
@@ -48,6 +49,28 @@ Clamp into the bias ladder
 
 Simulation time
 ---------------
+
+Clock buffer read only by the bridge
+  A kit buffer on clk inside the top subcircuit, whose only load was the
+  logic's input bridge, made the power bench take 4.0 minutes instead of 1.5
+  (tt), because its sharp edges set the time step twice a clock period. The
+  clock now goes straight to the bridge.
+
+Every finger a device
+  Magic extracts each finger as a transistor of its own, so the extracted
+  stages and dac held 164 and about 250 devices where the schematics hold 15
+  and 27, and the trim bench took 130 s instead of 41 s (tt, extracted).
+  scripts/pex.tcl flattens Magic's hierarchical extraction and merges the
+  fingers of each drawn device into one instance with m, which gave the same
+  figures to four digits. A flat extraction was no base for this, since it puts
+  a whole node's diffusion area on one device.
+
+Tight tolerance in the long runs
+  The system bench took 12.7 minutes at tt. With a reltol of 1e-4 the 200 MHz
+  tone was taken in about 36 steps a period. At ngspice's default of 1e-3 it
+  takes about 19, and twelve trim samples at ss_cold gave the same codes and
+  offsets to four digits. The system, trim and power benches set 1e-3 and a
+  5 ns step bound.
 
 System run too slow
   A 2.3 us system run took 8.8 minutes (system bench, tt). A transient step of 50 ps also became
@@ -143,6 +166,19 @@ Supply rejection
   Samples trimmed far from mid scale missed -30 dB (ss_cold, psrr bench). The
   attempts and their figures are in runs/psrr_attempts.rst.
 
+Longer bleeds starve their sink
+  Bleeds of 4 um instead of 2 um, tried against the offset at the 100 mVpp
+  point, need 0.13 to 0.21 V more gate drive, so the NMOS sink under the bleed
+  diode in gain_ctrl leaves saturation at ss_cold and the output common mode
+  falls by 19 to 38 mV. The bleeds stay at 2 um.
+
+Input short too weak
+  The 20 um input short is about as strong as the two 50 ohm source resistors,
+  so calibration saw about half of a mixer offset and trimmed it as belvar's
+  own. At 120 um the shunt bench still gave 17.5 percent at ss_hot, because the
+  switch loses mobility hot. At 360 um it gives 6.6 percent at ss_hot, and the
+  bandwidth at ss_hot fell by 2 MHz.
+
 Solver stall in one trim sample
   One trim run (ss_hot, sample 9) stopped with a time step too small at 5 ns,
   on a thermal node of a bias_gen resistor, while bias_gen was off. A 1 Tohm
@@ -179,3 +215,66 @@ Bench time and measurement
   The first comparator run took 8.5 minutes because a 20 ps transient step also
   capped the solver's step (1 ns now), and a measure of v(srcp, srcn) failed on
   the space in the name (a difference vector now).
+
+Layout
+------
+
+Gate stubs through the device
+  LVS found every gate of the 0.13 um stage units tied to its drain. The stub
+  routine took the first gate bar of its list instead of the bar on the side
+  asked for, so the stub crossed the device. The bars are sorted by position.
+
+Metal spacing in the stage
+  DRC reported M2.b and M3.b where gate stubs ran 0.15 um beside the gate
+  contact pads, where 0.2 um dummy ties left notches to the pads, where the
+  generator's full-length metal2 strips of the 2 um bleeds came near their own
+  gate pads, and where two output tracks ran 0.2 um apart. Stubs are snapped
+  onto a contact of their own unit, the ties are 0.31 um wide, the bleeds take
+  partial via coverage and the tracks were moved apart.
+
+Resistor guard ring against EXTBlock
+  The kit's rsil guard ring lies 0.2 um from EXTBlock, where EXTB.c asks for
+  0.31 um. The loads and Rs are drawn without the ring, with a row of
+  substrate taps of their own.
+
+Output capacitance of the first stage layout
+  The first drawing put 137 fF on each output, 90 fF of it to the stage's own
+  source node, from drain strips beside source strips over the source-tied
+  well, and the chain bandwidth at ss_hot fell to 435 MHz (ac bench,
+  extracted). Partial contact coverage on the pair and bleeds, drain vias only
+  under the output tracks and output tracks only over their own units give
+  47 fF and 502 MHz.
+
+Offset at the 100 mVpp point, drawn stage
+  With the stage drawn, offset_agc_point reached 3.56 mV at ff_cold sample 12
+  (offset bench, extracted). The kit draws its length and width mismatch once
+  a device, and the pair, main tails and bleeds were each drawn as two devices
+  a side, while at the 100 mVpp point neither the pair's current factor nor
+  the tail or bleed currents are the ones the trim saw. Drawing them as ten,
+  six and eight devices a side gives 1.56 mV worst (ff_cold sample 6,
+  extracted). The attempts are in runs/offset_agc_attempts.rst.
+
+Input wiring on the wider pair
+  Splitting the pair quadrants stretched the inp and inn tracks from 13.8 to
+  16.6 fF and the chain bandwidth at ss_hot fell to 499.5 MHz (ac bench,
+  extracted). The tracks now run only between their stubs, for 14.0 fF and
+  501.3 MHz.
+
+Latch-up spacing at the split bleeds
+  DRC reported LU.a at the inner bleed units, 21.75 um from the end taps, once
+  the quadrants grew to 21 um. A vdd tap strip on the axis of each bleed row
+  mends it.
+
+Latch-up spacing at the dac's switches
+  DRC reported LU.a at the steering pairs, 23 um from the nearest well tap
+  where 20 um is allowed, because the row taps end at the array's edge. Two
+  1 um tap strips run either side of the switch column, at equal distance so
+  that iup and idn keep the same neighbours.
+
+Supply coupling through the dac's bit nodes
+  The drawn dac raised the supply gain at tt from -55.8 dB to -49.8 dB at
+  50 MHz (psrr bench, code 31, extracted). Every bit track crosses all six
+  active rows and picks up 9 to 47 fF to vdd and to the master's gate line,
+  which follows vdd at high frequency, and this does not scale with the bit's
+  weight. It is not mended. Shielding the tracks towards vss is the next step,
+  and the supply rejection row stays open.

@@ -152,6 +152,27 @@ proc gate_stub {name side x track_y} {
     via2 $x $track_y 0.2 0.2
 }
 
+# metal1 and metal2 along the gate bars of units placed side by side, so that one stub serves them all
+proc join_bars {names} {
+    global gate_bars
+    set spans [dict create]
+    foreach bar $gate_bars {
+        lassign $bar net bar_x1 bar_x2 bar_y bar_name bar_pitch
+        if {$bar_name ni $names} continue
+        if {[dict exists $spans $bar_y]} {
+            lassign [dict get $spans $bar_y] x1 x2
+            dict set spans $bar_y [list [expr {min($x1, $bar_x1)}] [expr {max($x2, $bar_x2)}]]
+        } else {
+            dict set spans $bar_y [list $bar_x1 $bar_x2]
+        }
+    }
+    dict for {bar_y span} $spans {
+        lassign $span x1 x2
+        hwire metal1 $x1 $x2 $bar_y 0.2
+        hwire metal2 $x1 $x2 $bar_y 0.2
+    }
+}
+
 # ties a dummy's gate bars to its middle strip
 proc dummy_tie {x y w} {
     foreach side {1 -1} {
@@ -206,23 +227,39 @@ place ccsp cap_cmim [expr {-$cap_x}] $load_y 0 w $cap_side l $cap_side nx 1 ny 4
 place ccsn cap_cmim $cap_x $load_y 0 w $cap_side l $cap_side nx 1 ny 4
 set cap_top [expr {$load_y + 47.38}]
 
-# bleeds: 2 x 2 cross-coupled, units of eight 8.75 um fingers (l = 2 um).
+# bleeds: 2 x 2 cross-coupled quadrants of four two-finger units, 8.75 um fingers
+# (l = 2 um), with taps on the axis and at both ends for LU.a. At the 100 mVpp point the
+# length mismatch of a bleed, drawn once per device, outweighs its threshold
+# mismatch, so each side is eight devices.
 # The source vias stop short of the ends: at l = 2 um the gate contact pads come
 # within 0.15 um of full-length metal2 strips. The drain vias cover only the
 # middle, under the output tracks, to keep metal2 off the outputs.
 
 set bleed_w 8.75
-set bleed_unit_x 10.23
+set bleed_units 4
+set bleed_pitch 5.36
+set bleed_first 3.44
 set bleed_y2 104.0
 set bleed_y1 [expr {$bleed_y2 + 12.15}]
-mos_unit mbn_1 [expr {-$bleed_unit_x}] $bleed_y1 $bleed_w 2 8 vdd outn vbleed 0 viadrn 42 viasrc 18 diffcov 45
-mos_unit mbp_1 $bleed_unit_x $bleed_y1 $bleed_w 2 8 vdd outp vbleed 1 viadrn 42 viasrc 18 diffcov 45
-mos_unit mbp_2 [expr {-$bleed_unit_x}] $bleed_y2 $bleed_w 2 8 vdd outp vbleed 0 viadrn 42 viasrc 18 diffcov 45
-mos_unit mbn_2 $bleed_unit_x $bleed_y2 $bleed_w 2 8 vdd outn vbleed 1 viadrn 42 viasrc 18 diffcov 45
-set bleed_edge 21.45
+foreach {row y left right} [list 1 $bleed_y1 n p 2 $bleed_y2 p n] {
+    foreach {side sign flip} {left -1 0 right 1 1} {
+        set unit [set $side]
+        set names {}
+        for {set k 0} {$k < $bleed_units} {incr k} {
+            set x [expr {$sign * ($bleed_first + $k * $bleed_pitch)}]
+            mos_unit mb${unit}_${row}_$k $x $y $bleed_w 2 2 vdd out$unit vbleed $flip viadrn 42 viasrc 18 diffcov 45
+            lappend names mb${unit}_${row}_$k
+        }
+        join_bars $names
+    }
+}
+set bleed_reach [expr {$bleed_first + ($bleed_units - 1) * $bleed_pitch + 0.4}]
+set bleed_tap [expr {$bleed_reach + 3.04}]
+set bleed_edge [expr {$bleed_tap + 0.64}]
 foreach y [list $bleed_y1 $bleed_y2] {
-    ntap vdd -20.81 [expr {$y - 4.2}] [expr {$y + 4.2}]
-    ntap vdd 20.81 [expr {$y - 4.2}] [expr {$y + 4.2}]
+    foreach x [list [expr {-$bleed_tap}] 0 $bleed_tap] {
+        ntap vdd $x [expr {$y - 4.2}] [expr {$y + 4.2}]
+    }
 }
 rect nwell [expr {-$bleed_edge}] [expr {$bleed_y2 - 4.7}] $bleed_edge [expr {$bleed_y1 + 4.7}]
 
@@ -231,24 +268,30 @@ foreach y [list $bleed_y1 $bleed_y2] {
     track vdd [expr {-$bleed_edge}] $bleed_edge [expr {$y + 1.45}] 0.5
     track vdd [expr {-$bleed_edge}] $bleed_edge [expr {$y - 1.45}] 0.5
 }
-track outn -20.3 -0.2 [expr {$bleed_y1 + 0.4}] 0.5
-track outp 0.2 20.3 [expr {$bleed_y1 - 0.4}] 0.5
-track outn -4.6 20.3 [expr {$bleed_y2 + 0.4}] 0.5
-track outp -20.3 4.6 [expr {$bleed_y2 - 0.4}] 0.5
+track outn [expr {-$bleed_reach}] -0.2 [expr {$bleed_y1 + 0.4}] 0.5
+track outp 0.2 $bleed_reach [expr {$bleed_y1 - 0.4}] 0.5
+track outn -4.6 $bleed_reach [expr {$bleed_y2 + 0.4}] 0.5
+track outp [expr {-$bleed_reach}] 4.6 [expr {$bleed_y2 - 0.4}] 0.5
 set vbleed_y [expr {($bleed_y1 + $bleed_y2) / 2.0}]
 hwire metal3 [expr {-$bleed_edge}] $bleed_edge $vbleed_y 0.8
-gate_stub mbn_1 bottom -14.0 $vbleed_y
-gate_stub mbp_1 bottom 14.0 $vbleed_y
-gate_stub mbp_2 top -6.5 $vbleed_y
-gate_stub mbn_2 top 6.5 $vbleed_y
+gate_stub mbn_1_2 bottom -12.95 $vbleed_y
+gate_stub mbp_1_2 bottom 12.95 $vbleed_y
+gate_stub mbp_2_1 top -7.6 $vbleed_y
+gate_stub mbn_2_1 top 7.6 $vbleed_y
 
-# input pair: 2 x 2 cross-coupled, each unit in its own n-well with a dummy and a tap.
+# input pair: 2 x 2 cross-coupled quadrants of five two-finger units, each quadrant
+# in its own n-well with a dummy and a tap. The kit draws its length mismatch once
+# per device, so five devices a quadrant average it where one would not.
 # Drain vias only under the output tracks in the middle, as for the bleeds.
 
 set pair_w 14
+set pair_units 5
+set pair_pitch 1.62
+set pair_first 1.97
+set pair_dummy [expr {$pair_first + ($pair_units - 1) * $pair_pitch + 1.94}]
 set pair_y2 [expr {$bleed_y1 + 14.5}]
 set pair_y1 [expr {$pair_y2 + 17.4}]
-set pair_edge 10.3
+set pair_edge [expr {$pair_dummy + 2.31}]
 foreach {row y left right} [list 1 $pair_y1 a b 2 $pair_y2 b a] {
     foreach {side sign flip} {left -1 0 right 1 1} {
         set unit [set $side]
@@ -257,41 +300,60 @@ foreach {row y left right} [list 1 $pair_y1 a b 2 $pair_y2 b a] {
         } else {
             set src srcn; set drn outp; set gate inn
         }
-        mos_unit mp${unit}_$row [expr {$sign * 4.01}] $y $pair_w 0.13 10 $src $drn $gate $flip viadrn 30 viasrc 15 diffcov 35
-        mos_unit md${unit}_$row [expr {$sign * 7.99}] $y $pair_w 0.13 2 $src $src $src $flip
-        dummy_tie [expr {$sign * 7.99}] $y $pair_w
-        ntap $src [expr {$sign * 9.56}] [expr {$y - 6.8}] [expr {$y + 6.8}]
+        set names {}
+        for {set k 0} {$k < $pair_units} {incr k} {
+            set x [expr {$sign * ($pair_first + $k * $pair_pitch)}]
+            mos_unit mp${unit}_${row}_$k $x $y $pair_w 0.13 2 $src $drn $gate $flip viadrn 30 viasrc 15 diffcov 35
+            lappend names mp${unit}_${row}_$k
+        }
+        join_bars $names
+        mos_unit md${unit}_$row [expr {$sign * $pair_dummy}] $y $pair_w 0.13 2 $src $src $src $flip
+        dummy_tie [expr {$sign * $pair_dummy}] $y $pair_w
+        ntap $src [expr {$sign * ($pair_dummy + 1.57)}] [expr {$y - 6.8}] [expr {$y + 6.8}]
         rect nwell [expr {$sign * 1.0}] [expr {$y - 7.37}] [expr {$sign * $pair_edge}] [expr {$y + 7.37}]
     }
     track srcp [expr {-$pair_edge}] $pair_edge [expr {$y + 1.55}] 0.7
     track srcn [expr {-$pair_edge}] $pair_edge [expr {$y - 1.55}] 0.7
 }
-track outn -7.1 -0.9 [expr {$pair_y1 + 0.45}] 0.5
-track outp 0.9 7.1 [expr {$pair_y1 - 0.45}] 0.5
-track outn -4.6 7.1 [expr {$pair_y2 + 0.45}] 0.5
-track outp -7.1 4.6 [expr {$pair_y2 - 0.45}] 0.5
+set pair_reach [expr {$pair_first + ($pair_units - 1) * $pair_pitch + 0.4}]
+track outn [expr {-$pair_reach}] -0.9 [expr {$pair_y1 + 0.45}] 0.5
+track outp 0.9 $pair_reach [expr {$pair_y1 - 0.45}] 0.5
+track outn -4.6 $pair_reach [expr {$pair_y2 + 0.45}] 0.5
+track outp [expr {-$pair_reach}] 4.6 [expr {$pair_y2 - 0.45}] 0.5
+
+# input tracks only between their stubs, since they load the previous stage's outputs
 set inp_y [expr {$pair_y1 - 8.2}]
 set inn_y [expr {$pair_y1 - 9.2}]
-hwire metal3 [expr {-$pair_edge}] $pair_edge $inp_y 0.5
-hwire metal3 [expr {-$pair_edge}] $pair_edge $inn_y 0.5
-gate_stub mpa_1 bottom -5.0 $inp_y
-gate_stub mpb_1 bottom 5.0 $inn_y
-gate_stub mpb_2 top -3.0 $inn_y
-gate_stub mpa_2 top 3.0 $inp_y
+hwire metal3 -5.5 4.3 $inp_y 0.5
+hwire metal3 -4.3 5.5 $inn_y 0.5
+gate_stub mpa_1_2 bottom -5.0 $inp_y
+gate_stub mpb_1_2 bottom 5.0 $inn_y
+gate_stub mpb_2_1 top -3.6 $inn_y
+gate_stub mpa_2_1 top 3.6 $inp_y
 
-# tails: 2 x 4, main units outside and vtail_aux units inside, one vdd well
+# tails: 2 x 4, three main units outside and a vtail_aux unit inside each quadrant, one vdd well
 
 set tail_w 7
+set tail_units 3
+set tail_pitch 3.66
+set tail_first 5.04
 set tail_y2 [expr {$pair_y1 + 13.5}]
 set tail_y1 [expr {$tail_y2 + 10.4}]
-set tail_edge 14.35
+set tail_tap [expr {$tail_first + ($tail_units - 1) * $tail_pitch + 2.59}]
+set tail_edge [expr {$tail_tap + 0.6}]
 foreach {row y left right} [list 1 $tail_y1 a b 2 $tail_y2 b a] {
     foreach {side sign flip} {left -1 0 right 1 1} {
         set unit [set $side]
         set drn [expr {$unit eq "a" ? "srcp" : "srcn"}]
-        mos_unit mt${unit}_$row [expr {$sign * 8.1}] $y $tail_w 0.13 18 vdd $drn vtail $flip
+        set names {}
+        for {set k 0} {$k < $tail_units} {incr k} {
+            set x [expr {$sign * ($tail_first + $k * $tail_pitch)}]
+            mos_unit mt${unit}_${row}_$k $x $y $tail_w 0.13 6 vdd $drn vtail $flip
+            lappend names mt${unit}_${row}_$k
+        }
+        join_bars $names
         mos_unit mx${unit}_$row [expr {$sign * 1.425}] $y $tail_w 0.13 3 vdd $drn vtail_aux $flip
-        ntap vdd [expr {$sign * 13.75}] [expr {$y - 3.3}] [expr {$y + 3.3}]
+        ntap vdd [expr {$sign * $tail_tap}] [expr {$y - 3.3}] [expr {$y + 3.3}]
     }
     track srcp -24.5 24.5 [expr {$y + 1.7}] 1.2
     track vdd [expr {-$tail_edge}] $tail_edge $y 1.2
@@ -302,10 +364,11 @@ set vtail_y [expr {$tail_y1 - 4.7}]
 set vaux_y [expr {$tail_y1 - 5.7}]
 hwire metal3 [expr {-$tail_edge}] $tail_edge $vtail_y 0.5
 hwire metal3 [expr {-$tail_edge}] $tail_edge $vaux_y 0.5
-gate_stub mta_1 bottom -10.0 $vtail_y
-gate_stub mtb_1 bottom 10.0 $vtail_y
-gate_stub mtb_2 top -6.0 $vtail_y
-gate_stub mta_2 top 6.0 $vtail_y
+set tail_middle [expr {$tail_first + $tail_pitch}]
+gate_stub mta_1_1 bottom [expr {-$tail_middle - 1.0}] $vtail_y
+gate_stub mtb_1_1 bottom [expr {$tail_middle + 1.0}] $vtail_y
+gate_stub mtb_2_1 top [expr {-$tail_middle + 0.8}] $vtail_y
+gate_stub mta_2_1 top [expr {$tail_middle - 0.8}] $vtail_y
 gate_stub mxa_1 bottom -1.425 $vaux_y
 gate_stub mxb_1 bottom 1.425 $vaux_y
 gate_stub mxb_2 top -1.425 $vaux_y
@@ -396,8 +459,8 @@ foreach x {-12.0 12.0} {
 
 port_label vdd metal4 -12.5 [expr {$tail_y1 - 0.5}] -11.5 [expr {$tail_y1 + 0.5}]
 port_label vss metal1 -5.4 [expr {$tap_y - 0.13}] -4.4 [expr {$tap_y + 0.13}]
-port_label inp metal3 [expr {-$pair_edge}] [expr {$inp_y - 0.25}] [expr {-$pair_edge + 0.5}] [expr {$inp_y + 0.25}]
-port_label inn metal3 [expr {$pair_edge - 0.5}] [expr {$inn_y - 0.25}] $pair_edge [expr {$inn_y + 0.25}]
+port_label inp metal3 -5.5 [expr {$inp_y - 0.25}] -5.0 [expr {$inp_y + 0.25}]
+port_label inn metal3 5.0 [expr {$inn_y - 0.25}] 5.5 [expr {$inn_y + 0.25}]
 port_label outp metal4 [expr {$load_x(3) - 0.5}] [expr {$pair_y1 + 0.4}] [expr {$load_x(3) + 0.5}] [expr {$pair_y1 + 1.4}]
 port_label outn metal4 [expr {$load_x(0) - 0.5}] [expr {$pair_y1 + 0.4}] [expr {$load_x(0) + 0.5}] [expr {$pair_y1 + 1.4}]
 port_label vtail metal3 [expr {-$tail_edge}] [expr {$vtail_y - 0.25}] [expr {-$tail_edge + 0.5}] [expr {$vtail_y + 0.25}]

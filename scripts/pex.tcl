@@ -1,10 +1,12 @@
 # flatten a hierarchical magic extraction and merge parallel fingers
 #
 # Magic gives every finger a device of its own, which made the whole circuit two
-# to three times slower to simulate. Fingers with the same four nets, model and
-# size become one instance with m and the mean of their junction areas, so each
-# node keeps its own junction capacitance. The extraction stays hierarchical
-# until here because a flat one puts a whole node's diffusion on one device.
+# to three times slower to simulate. Fingers of one drawn device with the same
+# four nets and size become one instance with m and the mean of their junction
+# areas, so each node keeps its own junction capacitance. Drawn devices stay
+# apart, because the kit draws its length and width mismatch once an instance.
+# The extraction stays hierarchical until here, since a flat one puts a whole
+# node's diffusion on one device.
 
 namespace eval pex {}
 
@@ -195,7 +197,7 @@ proc pex::merge {elements mos_models} {
             dict set sizes pd $perimeter_drain
             dict set sizes ps $perimeter_source
         }
-        set key [list $drain $gate $source $bulk $model [lsort $rest]]
+        set key [list $drain $gate $source $bulk $model [lsort $rest] [file dirname $name]]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create ad 0 as 0 pd 0 ps 0 m 0]
             lappend order $key

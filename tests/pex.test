@@ -23,27 +23,27 @@ proc device_lines {text} {
 test pex-1 {two fingers with drain and source swapped become one instance of m=2} -body {
     device_lines [pex::netlist [case_text pex_two_cells.spice] pair_cell {out in src vdd vss} $mos]
 } -result [list \
-    {XM0 out in src vdd sg13_lv_pmos l=0.13u w=5u ad=3p as=3p pd=8u ps=8u m=2 pre_layout=0} \
+    {XM0 out in src vdd sg13_lv_pmos l=0.13u w=5u ad=2p as=4p pd=6u ps=10u m=2 pre_layout=0} \
+    {XM1 out in src vdd sg13_lv_pmos l=0.13u w=5u ad=2p as=4p pd=6u ps=10u m=2 pre_layout=0} \
     {XE0 out vss vss rsil l=10u w=2u} \
-    {CP0 in out 0.5f} \
-    {CP1 in src 0.5f} \
-    {CP2 out vss 2f}]
+    {CP0 in out 1f} \
+    {CP1 out vss 2f}]
 
 test pex-2 {the fingers give the same instance in either order} -body {
-    set text [string map {"Xa in out src" "Xc in out src" "Xb in src out" "Xa in src out"} \
-        [case_text pex_two_cells.spice]]
+    set first "X0 D G S B sg13_lv_pmos ad=2p pd=6u as=4p ps=10u w=5u l=0.13u"
+    set second "X1 S G D B sg13_lv_pmos ad=4p pd=10u as=2p ps=6u w=5u l=0.13u"
+    set text [string map [list $first $second $second $first] [case_text pex_two_cells.spice]]
     lindex [device_lines [pex::netlist $text pair_cell {out in src vdd vss} $mos]] 0
-} -result {XM0 out in src vdd sg13_lv_pmos l=0.13u w=5u ad=3p as=3p pd=8u ps=8u m=2 pre_layout=0}
+} -result {XM0 out in src vdd sg13_lv_pmos l=0.13u w=5u ad=2p as=4p pd=6u ps=10u m=2 pre_layout=0}
 
 test pex-3 {the ports come in the schematic's order} -body {
     lindex [split [pex::netlist [case_text pex_two_cells.spice] pair_cell {vss vdd in out src} $mos] \n] 1
 } -result {.subckt pair_cell vss vdd in out src}
 
-test pex-4 {different fingers stay apart} -body {
-    set text [string map {"Xb in src out vdd vss finger" "Xb in src out vss vss finger"} \
-        [case_text pex_two_cells.spice]]
+test pex-4 {fingers on other nets stay apart} -body {
+    set text [string map {"X1 S G D B" "X1 S G D sub"} [case_text pex_two_cells.spice]]
     llength [lsearch -all [device_lines [pex::netlist $text pair_cell {out in src vdd vss} $mos]] XM*]
-} -result 2
+} -result 4
 
 test pex-5 {a port missing from the extraction fails} -body {
     pex::netlist [case_text pex_two_cells.spice] pair_cell {out in src vdd vss extra} $mos
@@ -62,8 +62,8 @@ test pex-8 {a missing cell fails} -body {
 } -returnCodes error -result {no subcircuit nocell in the extraction}
 
 test pex-9 {an instance with the wrong node count fails} -body {
-    pex::netlist [string map {"Xa in out src vdd vss finger" "Xa in out src vdd finger"} \
+    pex::netlist [string map {"Xa in out src vdd vss two_fingers" "Xa in out src vdd two_fingers"} \
         [case_text pex_two_cells.spice]] pair_cell {out in src vdd vss} $mos
-} -returnCodes error -match glob -result {instance Xa of finger has 4 nodes for 5 ports}
+} -returnCodes error -match glob -result {instance Xa of two_fingers has 4 nodes for 5 ports}
 
 cleanupTests

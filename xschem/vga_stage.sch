@@ -16,7 +16,7 @@ C {ipin.sym} -400 -90 0 0 {name=p8 lab=vtail_aux}
 C {ipin.sym} -400 -60 0 0 {name=p9 lab=vbleed}
 C {iopin.sym} -400 -30 0 0 {name=p10 lab=srcp}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=srcn}
-T {split tails, 0.65 mA a side from vtail, vdsat 0.15 V at tt} 40 -70 0 0 0.2 0.2 {}
+T {split tails, 0.65 mA a side from vtail, vdsat 0.15 V at tt; drawn as six devices a side, since the kit draws length mismatch once per device} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtp l=0.13u w=252u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=srcp}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=srcn}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=Ccsn model=cap_cmim w=21.89e-6 l=21.89e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l49 lab=srcn}
 C {lab_pin.sym} 1560 30 0 0 {name=l50 lab=srcp}
-T {pair, gm/id 14 at tt, vsg 0.6 V at ss_cold, n-well on its own source} 40 150 0 0 0.2 0.2 {}
+T {pair, gm/id 14 at tt, vsg 0.6 V at ss_cold, n-well on its own source; drawn as ten devices a side to average the length mismatch} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=Mpp l=0.13u w=280u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l21 lab=srcp}
 C {lab_pin.sym} 20 250 0 0 {name=l22 lab=outn}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 780 250 0 0 {name=l32 lab=loadn}
 C {sg13g2_pr/rsil.sym} 780 330 0 0 {name=Rrln2 w=2.5e-6 l=77.355e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 300 0 0 {name=l53 lab=loadn}
 C {lab_pin.sym} 780 360 0 0 {name=l54 lab=vss}
-T {bleeds, seven times the gain_ctrl diode; 280 um2 because at the 100 mVpp point their mismatch goes straight to the input. 16 fingers of 8.75 um rather than 28 of 5 um keep the bleed quad narrow, so the output tracks across it stay short} 1080 150 0 0 0.2 0.2 {}
+T {bleeds, seven times the gain_ctrl diode; 280 um2 because at the 100 mVpp point their mismatch goes straight to the input. 16 fingers of 8.75 um rather than 28 of 5 um keep the bleed quad narrow, so the output tracks across it stay short. Drawn as eight devices a side. At l = 4 um the gain_ctrl sink under the diode runs out of headroom at ss_cold} 1080 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=Mbp l=2u w=140u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1060 250 0 0 {name=l34 lab=outp}

@@ -76,37 +76,50 @@ Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs
 
 The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs. The error OTA has two PMOS pairs on one mirror load: one compares vdp with vdn, the other vset with vss, so the loop settles where the detector's output difference matches the set point. It integrates onto a 21.6 pF loop capacitor.
 
-The trim DAC steers 63 binary-weighted units into one or the other stage 1 source node. A differential current there acts at the input as I Rs/2 whatever the gain, so the trim holds as the loop lowers the gain. The StrongARM comparator reads the output polarity through isolation switches during calibration only. Outside calibration its inputs float on their capacitors, so the whole circuit's operating point needs ngspice's transient fallback, which signoff notes for the system, trim and psrr benches.
+The trim DAC steers 63 binary-weighted units into one or the other stage 1 source node. A differential current there acts at the input as I Rs/2 whatever the gain, so the trim holds as the loop lowers the gain. During calibration a 360 um NMOS shunts the inputs, strong enough that under a tenth of a mixer offset reaches the input and is trimmed as belvar's own. The StrongARM comparator reads the output polarity through isolation switches during calibration only, and its inputs are held at vss the rest of the time.
 
 | Cell | Kind | Function |
 |---|---|---|
-| vga_stage | xschem | Gain stage, used twice |
+| vga_stage | xschem, drawn | Gain stage, used twice |
 | gain_ctrl | xschem | Steering pair, tail and bleed mirrors, vcm replica |
 | bias_gen | xschem | Constant-gm reference with start-up, off while en is low |
-| trim_dac | xschem | 6-bit PMOS current DAC with range scaling |
+| trim_dac | xschem, drawn | 6-bit PMOS current DAC with range scaling |
 | detector | xschem | Squaring detector with its own bias |
 | error_ota | xschem | Error amplifier and loop capacitor |
 | strongarm | xschem | Comparator with SR latch |
-| cal_switch | xschem | Input short, vctl clamp, comparator isolation |
-| vga_core, belvar | SPICE | Signal path, and the analog top with the logic's drivers on vddd |
+| cal_switch | xschem | Input short, vctl clamp, comparator isolation and input hold |
+| vga_core, belvar_analog | SPICE | Signal path, and the analog top with the logic's drivers on vddd |
+| belvar | SPICE | The IP: belvar_analog with sar_cal through d_cosim, with exactly the ports above |
 | sar_cal | SystemVerilog | Synchroniser, 64-clock wait, six trials, release |
+
+## Layout
+
+vga_stage and trim_dac are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and draw the wiring. In the stage, each side of the input pair and of the split tail is drawn as interleaved units with dummies at the row ends, the loads and bleeds are interleaved, Rs and Cs lie between the source nodes, and both halves are mirror images. The DAC's unit sources form an array with the larger bits' units spread about its centre, and the steering switches sit beside it with iup and idn routed alike.
+
+Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/trim_dac.toml) with DRC, LVS and one row on the cell alone, and every bench of signoff/belvar.toml simulates the extracted netlist. That netlist is Magic's hierarchical extraction with capacitance, flattened by scripts/pex.tcl, which merges the fingers of each drawn device into one instance with m. Magic gives every finger a device of its own, which made the whole circuit two to three times slower to simulate, and the merge keeps each node's junction area and the kit's mismatch draw for each drawn device.
+
+![vga_stage](doc/vga_stage_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
 ## Setup
 
-The project needs ngspice 45, xschem, Verilator, tclsh with tcllib, gnuplot, the SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, tclsh with tcllib, gnuplot, the SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
 
-    make          # netlists, the logic library, and the whole circuit at tt with build/plots/system_tt.png
+    make          # netlists, layouts, extraction, the logic library, and the whole circuit at tt with build/plots/system_tt.png
     make test     # tcltest cases, then signoff run on each configuration in signoff/
+
+Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) and `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml). `make layout-png` redraws the pictures of the drawn cells and needs xvfb-run and ImageMagick.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | Leaf cells |
-| spice | vga_core and belvar |
+| layout | Magic scripts of the drawn cells |
+| spice | vga_core, belvar_analog and belvar |
 | rtl | sar_cal and its d_cosim wrapper |
 | benches | Testbenches, plain ngspice decks and the loop command bench |
-| scripts | Measurements in Tcl |
-| tests | tcltest cases for the measurements, with their inputs in tests/cases |
-| signoff | The configuration, the locked limits and the pending list |
-| doc | Design review and design failures |
+| scripts | Measurements, the extraction merge and the layout pictures, in Tcl |
+| tests | tcltest cases, their inputs in tests/cases and the planted faults in tests/faults |
+| signoff | The configurations, the locked limits and the pending list |
+| runs | Recorded runs and the attempts on rows still open |
+| doc | Design review, design failures and the pictures |
