@@ -18,7 +18,7 @@ LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
 .PHONY: all netlists layout pex layout-png cosim system test signoff clean records
-.PHONY: comparator-300 trim-agc-point dac-range11 crossed
+.PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac
 .DELETE_ON_ERROR:
 
 all: netlists layout pex cosim system
@@ -103,9 +103,15 @@ dac-range11: netlists layout pex cosim
 	$(call record,dac_range11_ac,signoff/belvar.toml ac --corner ss_cold --at range1=1 --at range0=1 --at code=0$(comma)63,Signal path at range 11 and both code ends at ss_cold,$@)
 	$(call record,dac_range11_trim,signoff/belvar.toml trim --corner ss_cold --at range1=1 --at range0=1,Calibration at range 11 at ss_cold,$@)
 
-crossed: netlists layout pex cosim
-	$(call record,crossed_belvar,runs/belvar_crossed.toml ac shunt noise startup loop psrr offset comparator trim system --corner $(CROSSED) --samples 0,Block benches at crossed corners,$@)
+crossed: crossed-belvar crossed-vga_stage crossed-trim_dac
+
+crossed-belvar: netlists layout pex cosim
+	$(call record,crossed_belvar,runs/belvar_crossed.toml ac shunt noise startup loop psrr offset comparator trim system --corner $(CROSSED) --samples 0,Whole circuit and block benches at crossed corners,$@)
+
+crossed-vga_stage: netlists layout pex
 	$(call record,crossed_vga_stage,runs/vga_stage_crossed.toml stage --corner $(CROSSED),Gain stage at crossed corners,$@)
+
+crossed-trim_dac: netlists layout pex
 	$(call record,crossed_trim_dac,runs/trim_dac_crossed.toml dac --corner $(CROSSED) --samples 0,Trim dac at crossed corners,$@)
 
 clean:

@@ -129,10 +129,14 @@ Second review
        percent bleed mismatch gives about 4 mV at the input.
      - serious
      - The case held (3.98 mV in 3 of 12 samples at tt). Bleeds grew to
-       280 um2 and the loads to 2.5 um wide, for 2.75 mV worst.
+       280 um2 and the loads to 2.5 um wide. Drawn, the stage reached 3.56 mV
+       at ff_cold, because the kit draws length mismatch once a device; the
+       pair, main tails and bleeds are now drawn as ten, six and eight devices
+       a side, for 1.56 mV worst (extracted, runs/offset_agc_attempts.rst).
      - offset bench, the project's own row offset_agc_point: each sample is
        trimmed by a dc search at maximum gain and its offset read there and at
-       the vctl of the 100 mVpp point, the larger printed; 12 samples at tt.
+       the vctl of the 100 mVpp point, the larger printed; 12 samples at each
+       of the four corners.
    * - 3
      - At mid code the dac's supply path is common mode and cancels, which a
        calibrated part with offset never uses.
@@ -203,3 +207,43 @@ Review of the first cut
        longer passes a kit buffer that only the bridge read. The drawn cells
        are simulated from a flat extraction whose parallel fingers are merged.
      - the closing note's wall times.
+
+Crossed corners
+---------------
+
+Each block's shortest bench, the system bench and one nominal trim run were
+run once at six crossings of the specification's ranges that the locked
+corners leave out (runs/crossed_corners.toml): ff at 85 C and 1.08 V with
+fast and with slow passives, ss at -20 C and 1.32 V, ss at -20 C with fast
+passives, sf cold and fs hot. The figures are in runs/crossed_belvar.md,
+runs/crossed_vga_stage.md and runs/crossed_trim_dac.md (``make crossed``,
+extracted stage and dac, other cells schematic). Two cases miss and are listed
+in signoff/pending, not mended:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 28
+
+   * - Failing case
+     - Severity
+     - Cause
+     - Covered by
+   * - ss transistors with fast passives at -20 C: gain at 100 MHz 17.43 dB.
+     - serious
+     - The output common mode sits at 0.26 V, below the plan's 0.28 V, and
+       the pair's gm/Id does not follow the faster resistors. The stage alone
+       at 0.33 V gives 10.1 dB there.
+     - ``make crossed-belvar``, ac bench; pending row crossed-gain.
+   * - ff transistors with slow passives at 85 C: output spread 2.25 dB,
+       level 205 mVpp.
+     - serious
+     - The detector's conversion gain falls hot, so the loop regulates above
+       what maximum gain gives at 20 mVpp. The loop bench cannot place its
+       operating points there, nor at ff with fast passives (166 mVpp).
+     - ``make crossed-belvar``, system and loop benches; pending row
+       crossed-agc.
+
+Every other bench held at every crossing: the stage alone kept 9.36 dB or
+more, the dac's worst DNL was 0.007 LSB, the source offset share stayed at
+6.7 percent or less, the supply gain at mid code -45.7 dB or less and the
+bias settled within 0.09 us.

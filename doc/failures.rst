@@ -47,6 +47,13 @@ Clamp into the bias ladder
   pushed the OTA's output current into the reference and raised the stage
   currents by half during calibration. The clamp goes to vss instead.
 
+Gain with slow transistors and fast resistors
+  At ss transistors with bcs passives, -20 C and 1.08 V the chain gave
+  17.43 dB at 100 MHz (ac bench, ``make crossed-belvar``, extracted stage).
+  The output common mode sits at 0.26 V and the pair's gm/Id does not follow
+  the faster resistors, while the stage alone at 0.33 V gives 10.1 dB there.
+  Not mended; listed as crossed-gain.
+
 Simulation time
 ---------------
 
@@ -178,6 +185,13 @@ Input short too weak
   own. At 120 um the shunt bench still gave 17.5 percent at ss_hot, because the
   switch loses mobility hot. At 360 um it gives 6.6 percent at ss_hot, and the
   bandwidth at ss_hot fell by 2 MHz.
+
+Regulated level hot
+  At ff transistors with wcs passives, 85 C and 1.08 V the loop regulated at
+  205 mVpp and the spread was 2.25 dB (system bench, ``make
+  crossed-belvar``), because the detector's conversion gain falls hot and
+  maximum gain cannot reach that level at 20 mVpp. Not mended; listed as
+  crossed-agc.
 
 Solver stall in one trim sample
   One trim run (ss_hot, sample 9) stopped with a time step too small at 5 ns,
