@@ -74,10 +74,19 @@ build/plots/system_tt.png: netlists cosim
 	@mkdir -p $(@D)
 	gnuplot -e "data='$(SYSTEM_RUN)/system.dat'; output='$@'" scripts/system_plot.gp
 
+# the drawn cells' own configurations are short and mostly single-threaded, so they run beside belvar
 test: netlists layout pex cosim
 	tclsh tests/all.tcl
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "signoff/pending:"; cat signoff/pending
+	@mkdir -p build/test
+	@for config in $(filter-out signoff/belvar.toml,$(CONFIGS)); do \
+	  (signoff run -j 2 $$config > build/test/$$(basename $$config .toml).log 2>&1; echo $$? > build/test/$$(basename $$config .toml).status) & \
+	done; \
+	echo "signoff run signoff/belvar.toml"; signoff run signoff/belvar.toml; status=$$?; wait; \
+	for config in $(filter-out signoff/belvar.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # runs too long for CI, recorded under runs/ with what the command printed, misses too
 define record

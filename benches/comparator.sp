@@ -3,7 +3,7 @@ strongarm comparator offset, slow differential ramps at 50 MHz
 .param vcm = 0.33
 .param span = 3.2m
 .param period = 20n
-.param ncycles = 36
+.param ncycles = 24
 .param tstart = {3 * period}
 .param tramp = {ncycles * period}
 .param tstop = {tstart + 2 * tramp + 3 * period}

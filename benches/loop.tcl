@@ -67,7 +67,8 @@ rip sp inp 50
 rin sn inn 50
 }]
 
-# gain law: chain gain at the carrier against vctl, input common mode at vcm
+# gain law: chain gain at the carrier against vctl, input common mode at vcm; each point's
+# operating point needs gmin stepping, so the plain attempt is skipped
 set sweep {}
 for {set step 0} {$step <= 60} {incr step} {
     lappend sweep [format %.3f [expr {$step * 0.01}]]
@@ -76,6 +77,7 @@ deck gainlaw [string cat $path_circuit [subst -nocommands {
 vctl vctl 0 0
 vip sp 0 dc 0.33 ac 0.5
 vin sn 0 dc 0.33 ac -0.5
+.options noopiter
 .control
 op
 let cm = v(vcm)

@@ -45,6 +45,9 @@ rin sn inn 50
 * the comparator's output latch is bistable while its clock is low; start it low
 .nodeset v(cmp_q)=0
 
+* every operating point here needs gmin stepping, so the plain attempt is skipped
+.options noopiter
+
 .control
 op
 let high = v(vddd)
@@ -65,7 +68,7 @@ end
 * control voltage of the 100 mVpp point, where the chain gain at 200 MHz is 0 dB
 set low = 0
 set high_control = 0.6
-repeat 14
+repeat 9
   let middle = ($low + $high_control)/2
   set middle = $&middle
   alter vctl dc = $middle

@@ -2,8 +2,6 @@
 .include spice/vga_core.spice
 .include spice/belvar_analog.spice
 
-.param shift=0
-
 vsrc vsrc 0 dc {vdd} ac 1
 rsup vsrc vdd 1
 vsupd vddd 0 {vddd}
@@ -24,8 +22,9 @@ xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c4 c3 c2 c1 c0
 + lo hi lo lo cmp belvar_analog
 
 * mixer at vcm + shift, 50 ohm a side
-bip sp 0 v = v(vcm) + shift
-bin sn 0 v = v(vcm) + shift
+vshift shift 0 dc 0
+bip sp 0 v = v(vcm) + v(shift)
+bin sn 0 v = v(vcm) + v(shift)
 rip sp inp 50
 rin sn inn 50
 cop outp 0 50f
@@ -34,11 +33,13 @@ con outn 0 50f
 * the comparator's output latch is bistable while its clock is low; start it low
 .nodeset v(xdut.cmp_q)=0
 
+* every operating point here needs gmin stepping, so the plain attempt is skipped
+.options noopiter
+
 .control
 set worst = -1000
 foreach shift -0.03 0.03
-  alterparam shift = $shift
-  reset
+  alter vshift dc = $shift
   op
   let high = v(vddd)
   set high = $&high

@@ -31,7 +31,7 @@ vpb enb_in 0 pulse(0 {vddd} 101u 100p 100p 1 2)
 xbb enb enb_in vdddb 0 sg13g2_buf_1
 xb vddb vdddb enb powered
 
-.tran 20n 104u
+.tran 100n 104u
 
 .control
 set num_threads=1

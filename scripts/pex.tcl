@@ -5,6 +5,7 @@
 # four nets and size become one instance with m and the mean of their junction
 # areas, so each node keeps its own junction capacitance. Drawn devices stay
 # apart, because the kit draws its length and width mismatch once an instance.
+# Dummies with all four terminals on one net are dropped, as LVS drops them.
 # The extraction stays hierarchical until here, since a flat one puts a whole
 # node's diffusion on one device.
 
@@ -177,6 +178,9 @@ proc pex::merge {elements mos_models} {
             continue
         }
         lassign [lrange $element 1 4] drain gate source bulk
+        if {[llength [lsort -unique [list $drain $gate $source $bulk]]] == 1} {
+            continue
+        }
         set sizes [dict create ad 0 as 0 pd 0 ps 0 m 1]
         set rest {}
         foreach param $params {

@@ -45,6 +45,12 @@ test pex-4 {fingers on other nets stay apart} -body {
     llength [lsearch -all [device_lines [pex::netlist $text pair_cell {out in src vdd vss} $mos]] XM*]
 } -result 4
 
+test pex-10 {a dummy with all four terminals on one net is dropped} -body {
+    set text [string map {"C1 out vss 1.25f" "C1 out vss 1.25f\nXd src src src src vss two_fingers"} \
+        [case_text pex_two_cells.spice]]
+    llength [lsearch -all [device_lines [pex::netlist $text pair_cell {out in src vdd vss} $mos]] XM*]
+} -result 2
+
 test pex-5 {a port missing from the extraction fails} -body {
     pex::netlist [case_text pex_two_cells.spice] pair_cell {out in src vdd vss extra} $mos
 } -returnCodes error -match glob -result {ports of pair_cell differ*}
