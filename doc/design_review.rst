@@ -201,11 +201,13 @@ Review of the first cut
      - CI took 24.5 minutes on 8 shared cores before any drawn cell, and the
        system bench alone 12 minutes at ss_hot.
      - serious
-     - The comparator bench decides 36 times a direction instead of 72. The
+     - The comparator bench decides 24 times a direction instead of 72. The
        system, trim and power benches run at ngspice's default relative
-       tolerance and a 5 ns step bound, which moved no figure. The clock no
-       longer passes a kit buffer that only the bridge read. The drawn cells
-       are simulated from a flat extraction whose parallel fingers are merged.
+       tolerance and a 5 ns step bound, and the start-up bench at a 100 ns
+       bound, which moved no figure. Decks whose every operating point needs
+       gmin stepping skip the plain attempt. The clock no longer passes a kit
+       buffer that only the bridge read. The drawn cells are simulated from
+       Magic's extraction with the fingers of each drawn device merged.
      - the closing note's wall times.
 
 Crossed corners

@@ -72,6 +72,20 @@ Every finger a device
   figures to four digits. A flat extraction was no base for this, since it puts
   a whole node's diffusion area on one device.
 
+Every operating point by gmin stepping
+  Each operating point of the whole analog top fails its plain Newton attempt
+  of 100 iterations and converges only by gmin stepping, so the psrr, offset
+  and loop benches, which take 18 to 60 of them, spent much of their time in
+  attempts that could not succeed. Those decks set noopiter, and the psrr deck
+  moves the input common mode by a source instead of a reset: psrr took 29.7 s
+  instead of 42.8 s and offset 24.9 s instead of 32.7 s (tt, run side by side),
+  with the same figures.
+
+Start-up bench step
+  The start-up bench's 20 ns step bound held its 104 us run to 5200 steps,
+  though only the enable edges need fine ones. At 100 ns it took 34 s instead
+  of 73 s at ss_hot, and its settling times agreed within 0.04 ns.
+
 Tight tolerance in the long runs
   The system bench took 12.7 minutes at tt. With a reltol of 1e-4 the 200 MHz
   tone was taken in about 36 steps a period. At ngspice's default of 1e-3 it
