@@ -69,7 +69,7 @@ $(COSIM): rtl/sar_cal_cosim.v rtl/sar_cal.sv
 # the whole circuit at tt, and a plot of its output and vctl
 system: build/plots/system_tt.png
 
-build/plots/system_tt.png: netlists cosim
+build/plots/system_tt.png: netlists layout pex cosim
 	signoff sim signoff/belvar.toml system --corner tt
 	@mkdir -p $(@D)
 	gnuplot -e "data='$(SYSTEM_RUN)/system.dat'; output='$@'" scripts/system_plot.gp

@@ -5,9 +5,10 @@ The plan was reviewed before design by reading it against the specification,
 working concrete cases by hand. A second reading of the plan later added four
 cases, and a review of the first cut, which read its netlists, logs and
 waveforms, added five more. The table keeps each finding, the fix that the
-design carries and the run that covers it. A run named here prints its figure in the log of that
-bench (``build/signoff/belvar/spec/BENCH/CORNER``); rows not yet covered are
-listed in ``signoff/pending``.
+design carries and the run that covers it. A run named here prints its figure
+in the log of that bench (``build/signoff/belvar/spec/BENCH/CORNER``), and a
+recorded run keeps its output under runs/. Rows not yet covered are listed in
+``signoff/pending``.
 
 First review
 ------------
@@ -141,9 +142,11 @@ Second review
      - At mid code the dac's supply path is common mode and cancels, which a
        calibrated part with offset never uses.
      - serious
-     - The case held: samples trimmed far from mid scale miss -30 dB at
-       ss_cold. Three attempts on the trim dac's supply dependence are in
-       runs/psrr_attempts.rst; the row is open and listed.
+     - The case held: samples trimmed far from mid scale missed -30 dB at
+       ss_cold on the schematic, and three attempts on the trim dac's supply
+       dependence are in runs/psrr_attempts.rst. With the drawn stage, whose
+       offsets before trim are smaller, the row is met (-36.0 dB worst,
+       extracted).
      - psrr bench finds each sample's own code by a dc search before its ac
        run, with bias_gen and trim_dac as transistors.
    * - 4

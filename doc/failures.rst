@@ -81,6 +81,14 @@ Every operating point by gmin stepping
   instead of 42.8 s and offset 24.9 s instead of 32.7 s (tt, run side by side),
   with the same figures.
 
+Comparator decisions
+  The comparator bench took 45 s a sample with 72 decisions a direction. With
+  24, at 133 uV a step, it takes 31 s (tt). The figure is the mean of the two
+  trip points, each judged at the clock edge before the output moved, so it
+  carries about half a step of error and depends on the ramp rate: over 300
+  samples at tt the worst moved from 0.889 mV to 1.067 mV (runs/comparator_300.md
+  holds the second), against the 1.5 mV limit.
+
 Start-up bench step
   The start-up bench's 20 ns step bound held its 104 us run to 5200 steps,
   though only the enable edges need fine ones. At 100 ns it took 34 s instead
@@ -185,7 +193,9 @@ Loop gain parser
 
 Supply rejection
   Samples trimmed far from mid scale missed -30 dB (ss_cold, psrr bench). The
-  attempts and their figures are in runs/psrr_attempts.rst.
+  attempts and their figures are in runs/psrr_attempts.rst. With the drawn
+  stage the offsets before trim are smaller and the row is met (-36.0 dB,
+  extracted), but the dac's reference still follows vdd.
 
 Longer bleeds starve their sink
   Bleeds of 4 um instead of 2 um, tried against the offset at the 100 mVpp

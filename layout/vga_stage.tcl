@@ -27,27 +27,18 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 
-# via cuts centred on (x, y), via3 and via4 with their own metal
+# via cuts centred on (x, y): via2 alone, other levels with their own metal on both sides
 proc via2 {x y width height} {
     rect via2 [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-proc via3 {x y width height} {
-    rect metal3 [expr {$x - $width / 2.0 - 0.05}] [expr {$y - $height / 2.0 - 0.05}] \
-        [expr {$x + $width / 2.0 + 0.05}] [expr {$y + $height / 2.0 + 0.05}]
-    rect metal4 [expr {$x - $width / 2.0 - 0.05}] [expr {$y - $height / 2.0 - 0.05}] \
-        [expr {$x + $width / 2.0 + 0.05}] [expr {$y + $height / 2.0 + 0.05}]
-    rect via3 [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-proc via4 {x y width height} {
-    rect metal4 [expr {$x - $width / 2.0 - 0.05}] [expr {$y - $height / 2.0 - 0.05}] \
-        [expr {$x + $width / 2.0 + 0.05}] [expr {$y + $height / 2.0 + 0.05}]
-    rect metal5 [expr {$x - $width / 2.0 - 0.05}] [expr {$y - $height / 2.0 - 0.05}] \
-        [expr {$x + $width / 2.0 + 0.05}] [expr {$y + $height / 2.0 + 0.05}]
-    rect via4 [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+proc via {level x y width height} {
+    foreach layer [list metal$level metal[expr {$level + 1}]] {
+        rect $layer [expr {$x - $width / 2.0 - 0.05}] [expr {$y - $height / 2.0 - 0.05}] \
+            [expr {$x + $width / 2.0 + 0.05}] [expr {$y + $height / 2.0 + 0.05}]
+    }
+    rect via$level [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
@@ -394,14 +385,14 @@ foreach {net x} [list outn $load_x(0) outp $load_x(3)] {
     vwire metal4 $x [expr {$load_top - 0.5}] [expr {$pair_y1 + 1.4}] 1.0
     via2 $x $load_top 0.8 0.2
     rect metal3 [expr {$x - 0.6}] [expr {$load_top - 0.25}] [expr {$x + 0.6}] [expr {$load_top + 0.25}]
-    via3 $x $load_top 0.8 0.3
+    via 3 $x $load_top 0.8 0.3
     foreach y [list $bleed_y1 $bleed_y2] {
         set dy [expr {$net eq "outn" ? 0.4 : -0.4}]
-        via3 $x [expr {$y + $dy}] 0.6 0.3
+        via 3 $x [expr {$y + $dy}] 0.6 0.3
     }
     foreach y [list $pair_y1 $pair_y2] {
         set dy [expr {$net eq "outn" ? 0.45 : -0.45}]
-        via3 $x [expr {$y + $dy}] 0.6 0.3
+        via 3 $x [expr {$y + $dy}] 0.6 0.3
     }
 }
 
@@ -409,17 +400,17 @@ foreach {net x} [list outn $load_x(0) outp $load_x(3)] {
 foreach {net x} {srcp -8.0 srcn 8.0} {
     vwire metal4 $x [expr {$pair_y2 - 3.2}] [expr {$tail_y1 + 2.4}] 1.0
     set dy [expr {$net eq "srcp" ? 1.7 : -1.7}]
-    via3 $x [expr {$tail_y1 + $dy}] 0.6 0.8
-    via3 $x [expr {$tail_y2 + $dy}] 0.6 0.8
+    via 3 $x [expr {$tail_y1 + $dy}] 0.6 0.8
+    via 3 $x [expr {$tail_y2 + $dy}] 0.6 0.8
     set dy [expr {$net eq "srcp" ? 1.55 : -1.55}]
-    via3 $x [expr {$pair_y1 + $dy}] 0.6 0.5
-    via3 $x [expr {$pair_y2 + $dy}] 0.6 0.5
+    via 3 $x [expr {$pair_y1 + $dy}] 0.6 0.5
+    via 3 $x [expr {$pair_y2 + $dy}] 0.6 0.5
 }
 foreach {net x} [list srcp [expr {-$cap_x}] srcn -24.0 srcn $cap_x srcp 24.0] {
     vwire metal4 $x [expr {$load_y - 40.0}] [expr {$rs_y + 1.0}] 1.0
     set dy [expr {$net eq "srcp" ? 1.7 : -1.7}]
-    via3 $x [expr {$tail_y1 + $dy}] 0.6 0.8
-    via3 $x [expr {$tail_y2 + $dy}] 0.6 0.8
+    via 3 $x [expr {$tail_y1 + $dy}] 0.6 0.8
+    via 3 $x [expr {$tail_y2 + $dy}] 0.6 0.8
 }
 
 # Rs heads to the inner rail of each side
@@ -429,21 +420,21 @@ foreach sign {-1 1} {
     via2 $xh $rs_y 0.2 4.0
     hwire metal3 $xh $x $rs_y 1.0
     rect metal3 [expr {$xh - $sign * 0.2}] [expr {$rs_y - 2.1}] [expr {$xh + $sign * 0.2}] [expr {$rs_y + 2.1}]
-    via3 $x $rs_y 0.6 0.6
+    via 3 $x $rs_y 0.6 0.6
 }
 
 # Cs bottom plates straight from the outer rails, top plates through the
 # TopMetal1 tab that the array already has at its upper end
 foreach x {-24.0 24.0} {
     foreach dy {-35.535 -11.845 11.845 35.535} {
-        via4 $x [expr {$load_y + $dy}] 0.6 0.6
+        via 4 $x [expr {$load_y + $dy}] 0.6 0.6
     }
 }
 foreach x [list [expr {-$cap_x}] $cap_x] {
     set ytab [expr {$cap_top + 1.4}]
     rect metal6 [expr {$x - 0.82}] [expr {$cap_top - 0.5}] [expr {$x + 0.82}] [expr {$ytab + 0.82}]
     rect via5 [expr {$x - 0.5}] [expr {$ytab - 0.5}] [expr {$x + 0.5}] [expr {$ytab + 0.5}]
-    via4 $x $ytab 0.6 0.6
+    via 4 $x $ytab 0.6 0.6
 }
 
 # vdd between the tail and bleed wells
@@ -451,7 +442,7 @@ foreach x {-12.0 12.0} {
     vwire metal4 $x [expr {$bleed_y2 - 1.0}] [expr {$tail_y1 + 1.0}] 1.0
     foreach y [list [expr {$bleed_y1 + 1.45}] [expr {$bleed_y1 - 1.45}] \
             [expr {$bleed_y2 + 1.45}] [expr {$bleed_y2 - 1.45}] $tail_y1 $tail_y2] {
-        via3 $x $y 0.6 0.3
+        via 3 $x $y 0.6 0.3
     }
 }
 

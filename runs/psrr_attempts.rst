@@ -43,3 +43,16 @@ volt. The dac reference follows bias_gen, whose core moves about 24 percent
 per volt through drain-induced barrier lowering in its 0.15 um devices, so a
 reference for the dac that does not follow vdd is the next step. The row stays
 unmet and listed.
+
+Result with the drawn cells
+---------------------------
+
+With vga_stage and trim_dac drawn and extracted, the row is met: -36.0 dB worst
+(ss_cold sample 10) in the CI run of the drawn-core revision (``make test``,
+extracted stage and dac, other cells schematic). The stage is drawn as many
+small devices a side, and since the kit draws its length mismatch once a
+device, the offsets before trim are smaller (2.66 mV worst over 48 samples
+against 4.93 mV before), so no sample is trimmed as far from mid scale. The
+dac's reference still follows vdd, and its bit tracks couple to vdd (about
+-50 dB at 50 MHz at mid code), so a part with a larger offset than these
+samples would come closer to the limit.

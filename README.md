@@ -22,36 +22,37 @@ belvar is the baseband variable-gain amplifier, with automatic gain control, for
 
 ## Results
 
-The table is spec/table.md of the CI run of this revision (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator and supply rows). Every figure is schematic: no block is drawn yet, so the rows that the specification states after extraction are held to the schematic netlists with estimated wire loads. The verdict of that run is SIGNOFF OPEN, because the rows in signoff/pending are not met or not built.
+The table is spec/table.md of the CI run of this revision (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator and supply rows). vga_stage and trim_dac are drawn, and every bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The verdict of that run is SIGNOFF OPEN, because the rows in signoff/pending are not met or not built. The drawn cells' own configurations end SIGNOFF PASS: stage gain at 100 MHz at least 10.01 dB (limit 9 dB, ss_hot) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 100 MHz, extracted | at least 18 | 18.772 | dB | ss_cold | 18.772 | 20.576 | met on the schematic |
-| Bandwidth at maximum gain into the detector, extracted | at least 400 | 483.34 | MHz | ss_hot | 483.34 | 776.85 | met on the schematic |
-| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 483.34 | MHz | ss_hot | 483.34 | 776.85 | missed on the schematic (stretch) |
-| Input-referred noise at 100 MHz, from .noise (stretch) | at most 5 | 3.4448 | nV/rtHz | ss_hot | 2.0796 | 3.4448 | met on the schematic (stretch) |
-| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.2047 | dB | tt | 0.2047 | 0.2047 | met on the schematic |
-| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.3192 | dB | ss_hot | 0.1529 | 0.3192 | met on the schematic |
-| Regulated output amplitude, differential (printed) | no limit | 103.09 | mVpp | tt | 85.88 | 112.48 | measured on the schematic (stretch) |
-| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.6765 | us | ss_hot | 0.1965 | 0.6765 | met on the schematic |
-| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 79.69 | deg | ff_cold | 79.69 | 87.14 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 3 | 0.2731 | mV | ss_hot sample 12 | 0.0016 | 0.2731 | met on the schematic |
-| Input-referred offset before trim, magnitude (printed) | no limit | 0.1101 | mV | tt sample 1 | 0.0105 | 4.931 | measured on the schematic (stretch) |
-| Comparator offset referred to its input, magnitude | at most 1.5 | 0.9778 | mV | ff_cold sample 7 | 2.22e-06 | 0.9778 | met on the schematic |
-| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -27.792 | dB | ss_cold sample 12 | -49.985 | -27.792 | missed on the schematic |
-| Power at maximum gain, typical | at most 8 | 4.7793 | mW | tt | 4.7793 | 4.7793 | met on the schematic |
-| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.0937 | us | ss_hot | 0.0525 | 0.0937 | met on the schematic |
+| Maximum gain at 100 MHz, extracted | at least 18 | 18.794 | dB | ss_cold | 18.794 | 20.618 | met on the schematic |
+| Bandwidth at maximum gain into the detector, extracted | at least 400 | 501.32 | MHz | ss_hot | 501.32 | 841.82 | met on the schematic |
+| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 501.32 | MHz | ss_hot | 501.32 | 841.82 | met on the schematic (stretch) |
+| Input-referred noise at 100 MHz, from .noise (stretch) | at most 5 | 3.4357 | nV/rtHz | ss_hot | 2.0774 | 3.4357 | met on the schematic (stretch) |
+| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.3042 | dB | tt | 0.3042 | 0.3042 | met on the schematic |
+| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.3042 | dB | tt | 0.1363 | 0.3042 | met on the schematic |
+| Regulated output amplitude, differential (printed) | no limit | 104.92 | mVpp | tt | 87.476 | 114.21 | measured on the schematic (stretch) |
+| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.6764 | us | ss_hot | 0.2014 | 0.6764 | met on the schematic |
+| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 80.01 | deg | ff_cold | 80.01 | 87.22 | met on the schematic |
+| Input-referred offset after trim, magnitude | at most 3 | 0.2732 | mV | ff_cold sample 10 | 0.0049 | 0.2732 | met on the schematic |
+| Input-referred offset before trim, magnitude (printed) | no limit | 0.1906 | mV | tt sample 1 | 0.0078 | 2.6631 | measured on the schematic (stretch) |
+| Comparator offset referred to its input, magnitude | at most 1.5 | 1.0667 | mV | ff_cold sample 7 | 0 | 1.0667 | met on the schematic |
+| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -36.027 | dB | ss_cold sample 10 | -52.587 | -36.027 | met on the schematic |
+| Power at maximum gain, typical | at most 8 | 4.7762 | mW | tt | 4.7762 | 4.7762 | met on the schematic |
+| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.093712 | us | ss_hot | 0.0525 | 0.093712 | met on the schematic |
 | Model gain against the transistors at 100 MHz, worst over the control range | at most 1 |  | dB |  |  |  | not measured |
 | Self-checking bench failures of the calibration logic | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and antenna violations of the calibration logic | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack, slow corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 2.6929 | mV | tt sample 12 | 0.05191 | 2.6929 | met on the schematic |
+| Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 1.6459 | mV | ff_cold sample 6 | 0.03094 | 1.6459 | met on the schematic |
+| Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source | at most 10 | 6.6244 | percent | ss_hot | 2.6086 | 6.6244 | met on the schematic |
 
 ![Output and vctl of the system bench at tt](doc/system_tt.png)
 
-Output difference and vctl of the system bench at tt in the same run (schematic): calibration with the input quiet until done at 1.77 us, then 200 MHz at 20, 100 and 45 mVpp.
+Output difference and vctl of the system bench at tt in the same run (extracted stages and dac, other cells schematic): calibration with the input quiet until done at 1.77 us, then 200 MHz at 20, 100 and 45 mVpp.
 
 ## Ports
 

@@ -4,11 +4,11 @@ Written by `make comparator-300` with `signoff sim signoff/belvar.toml comparato
 The block is what that command printed; the table and runs/comparator_300.csv are its spec/table.md and spec/values.csv.
 
 ```
-comparator tt mismatch: edge1=1.0194e-08..1.0211e-08(sigma 2.51e-12), edge2=3.0194e-08..3.0211e-08(sigma 2.52e-12), q_up=3.3398e-07..5.3463e-07(sigma 4.26e-08), trip_up=-0.0007982..0.00097959(sigma 0.000379), q_down=1.054e-06..1.2541e-06(sigma 4.22e-08), trip_down=-0.00097964..0.00079822(sigma 0.000375), trip_up_mv=-0.7982..0.97959(sigma 0.379), trip_down_mv=-0.97964..0.79822(sigma 0.375), offset_mv=0..0.88891(sigma 0.227), decision_ns=3.5215..4.8376(sigma 0.228)
-row comparator_offset, met on the schematic: 0.888907 mV (at most 1.5) at tt sample 7; 300 values from 0 to 0.88891
+comparator tt mismatch: edge1=1.0194e-08..1.0211e-08(sigma 2.51e-12), edge2=3.0194e-08..3.0211e-08(sigma 2.52e-12), q_up=2.5377e-07..3.9378e-07(sigma 2.82e-08), trip_up=-0.00066401..0.0012027(sigma 0.000377), q_down=7.1442e-07..8.5433e-07(sigma 2.85e-08), trip_down=-0.00093608..0.00093061(sigma 0.00038), trip_up_mv=-0.66401..1.2027(sigma 0.377), trip_down_mv=-0.93608..0.93061(sigma 0.38), offset_mv=0..1.0667(sigma 0.23), decision_ns=3.4374..4.7619(sigma 0.241)
+row comparator_offset, met on the schematic: 1.06667 mV (at most 1.5) at tt sample 263; 300 values from 0 to 1.0667
 Not a sign-off. Schematic of sg13g2_buf_2, strongarm, sg13g2_inv_1; runs in build/runs/comparator_300/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator offset referred to its input, magnitude | at most 1.5 | 0.88891 | mV | tt sample 7 | 0 | 0.88891 | met on the schematic |
+| Comparator offset referred to its input, magnitude | at most 1.5 | 1.0667 | mV | tt sample 263 | 0 | 1.0667 | met on the schematic |
