@@ -71,6 +71,8 @@ Output difference and vctl of the system bench at tt in the same run (extracted 
 
 The input must be quiet during calibration, as it is while a receiver is being enabled, because the input short is a shunt switch. Calibration takes 84 clocks after en rises (1.7 us at 50 MHz).
 
+The subcircuit belvar (spice/belvar.spice, with spice/belvar_analog.spice, spice/vga_core.spice and the leaf cells) takes these ports in the order vdd vss vddd inp inn outp outn vcm vset en clk range1 range0 done. It runs the calibration logic through d_cosim, so the simulation needs build/cosim/sar_cal_cosim.so (`make cosim`), and its model line names that library from $ROOT, which signoff sets to the project's root.
+
 ## Design
 
 Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs, and rsil loads to vss. The zero 1/(Rs Cs) sits on the output pole, so the bandwidth rises by about 1 + gm Rs/2 at the cost of the same factor in gain. Gain control acts on the tail current: a weak-inversion steering pair in gain_ctrl divides a fixed current between the tail mirror and the bleed mirror, and a PMOS bleed into each load supplies what the tail gives up, so the load current and the output common mode stay fixed across gain. The tail current, and so the gain, is exponential in vctl, which keeps the loop gain nearly constant in dB.
