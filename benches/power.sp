@@ -25,7 +25,7 @@ cop outp 0 50f
 con outn 0 50f
 
 .save v(done) v(vdd) v(vddd) i(vsup) i(vsupd)
-* the default relative tolerance: 1e-4 took a third longer here and moved no figure
+* the default relative tolerance, as in the trim bench
 .options reltol=1e-3
 .tran 5n {t_stop}
 * the comparator's output latch is bistable while its clock is low; start it low

@@ -28,7 +28,7 @@ cop outp 0 50f
 con outn 0 50f
 
 .save v(vddd) v(outp) v(outn) v(amp) v(xdut.xana.vctl) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-* the default relative tolerance: 1e-4 took a third longer here and moved no figure
+* the default relative tolerance: at 1e-4 the 200 MHz tone took about twice as many steps
 .options reltol=1e-3
 .tran 5n {t_stop}
 * the comparator's output latch is bistable while its clock is low; start it low

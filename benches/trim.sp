@@ -34,7 +34,7 @@ vmark mark 0 pwl(0 0 {t_pre} 0 {t_pre+1n} 1 {t_wait_end} 1 {t_wait_end+1n} 0 {t_
 + {t_minus} 2 {t_minus+1n} 3 {t_stop} 3)
 
 .save v(vddd) v(outp) v(outn) v(mark) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-* the default relative tolerance: 1e-4 took a third longer here and moved no figure
+* the default relative tolerance: 1e-4 took a third longer here and moved no figure in 12 samples at ss_cold
 .options reltol=1e-3
 .tran 5n {t_stop}
 * the comparator's output latch is bistable while its clock is low; start it low

@@ -31,7 +31,7 @@ cop outp 0 50f
 con outn 0 50f
 
 .save v(vddd) v(outp) v(outn) v(done) v(xdut.xana.vctl) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-* the default relative tolerance: 1e-4 took a third longer here and moved no figure
+* the default relative tolerance, as in the trim bench
 .options reltol=1e-3
 .tran 5n {t_stop}
 * the comparator's output latch is bistable while its clock is low; start it low

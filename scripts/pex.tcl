@@ -1,9 +1,9 @@
 # flatten a hierarchical magic extraction and merge parallel fingers
 #
-# Magic gives every finger a device of its own, which made the whole circuit two
-# to three times slower to simulate. Fingers of one drawn device with the same
-# four nets and size become one instance with m and the mean of their junction
-# areas, so each node keeps its own junction capacitance. Drawn devices stay
+# Magic gives every finger a device of its own, which made the trim bench about
+# three times slower. Fingers of one drawn device with the same four nets and
+# size become one instance with m and the mean of their junction areas, so each
+# node keeps its own junction capacitance. Drawn devices stay
 # apart, because the kit draws its length and width mismatch once an instance.
 # Dummies with all four terminals on one net are dropped, as LVS drops them.
 # The extraction stays hierarchical until here, since a flat one puts a whole

@@ -99,7 +99,7 @@ The trim DAC steers 63 binary-weighted units into one or the other stage 1 sourc
 
 vga_stage and trim_dac are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and draw the wiring. In the stage, each side of the input pair and of the split tail is drawn as interleaved units with dummies at the row ends, the loads and bleeds are interleaved, Rs and Cs lie between the source nodes, and both halves are mirror images. The DAC's unit sources form an array with the larger bits' units spread about its centre, and the steering switches sit beside it with iup and idn routed alike.
 
-Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/trim_dac.toml) with DRC, LVS and one row on the cell alone, and every bench of signoff/belvar.toml simulates the extracted netlist. That netlist is Magic's hierarchical extraction with capacitance, flattened by scripts/pex.tcl, which merges the fingers of each drawn device into one instance with m. Magic gives every finger a device of its own, which made the whole circuit two to three times slower to simulate, and the merge keeps each node's junction area and the kit's mismatch draw for each drawn device.
+Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/trim_dac.toml) with DRC, LVS and one row on the cell alone, and every bench of signoff/belvar.toml simulates the extracted netlist. That netlist is Magic's hierarchical extraction with capacitance, flattened by scripts/pex.tcl, which merges the fingers of each drawn device into one instance with m. Magic gives every finger a device of its own, which made the trim bench about three times slower, and the merge keeps each node's junction area and the kit's mismatch draw for each drawn device.
 
 ![vga_stage](doc/vga_stage_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
