@@ -8,6 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := build/cosim/sar_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_CONFIGS := $(filter-out signoff/belvar.toml,$(CONFIGS))
 SYSTEM_RUN := build/signoff/belvar.sim.system/spec/system/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -78,13 +79,14 @@ build/plots/system_tt.png: netlists layout pex cosim
 test: netlists layout pex cosim
 	tclsh tests/all.tcl
 	@mkdir -p build/test
-	@for config in $(filter-out signoff/belvar.toml,$(CONFIGS)); do \
-	  (signoff run -j 2 $$config > build/test/$$(basename $$config .toml).log 2>&1; echo $$? > build/test/$$(basename $$config .toml).status) & \
+	@for config in $(SIDE_CONFIGS); do \
+	  name=build/test/$$(basename $$config .toml); \
+	  (signoff run -j 2 $$config > $$name.log 2>&1; echo $$? > $$name.status) & \
 	done; \
 	echo "signoff run signoff/belvar.toml"; signoff run signoff/belvar.toml; status=$$?; wait; \
-	for config in $(filter-out signoff/belvar.toml,$(CONFIGS)); do \
-	  name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/test/$$name.log; \
-	  [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=build/test/$$(basename $$config .toml); echo "signoff run $$config"; cat $$name.log; \
+	  [ "$$(cat $$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
