@@ -78,12 +78,15 @@ Every operating point by gmin stepping
   and loop benches, which take 18 to 60 of them, spent much of their time in
   attempts that could not succeed. Those decks set noopiter, and the psrr deck
   moves the input common mode by a source instead of a reset: psrr took 29.7 s
-  instead of 42.8 s and offset 24.9 s instead of 32.7 s (tt, run side by side),
-  with the same figures.
+  instead of 42.8 s and offset 24.9 s instead of 32.7 s (psrr and offset
+  benches, tt, extracted stage and dac, run side by side), with the same
+  figures. At ss_cold sample 3 gmin stepping fails as well and both decks reach
+  their operating points by source stepping, which makes them the slowest runs
+  of their kind (173 s and 109 s in the CI run of the drawn-core revision).
 
 Comparator decisions
   The comparator bench took 45 s a sample with 72 decisions a direction. With
-  24, at 133 uV a step, it takes 31 s (tt). The figure is the mean of the two
+  24, at 133 uV a step, it takes 31 s (comparator bench, tt). The figure is the mean of the two
   trip points, each judged at the clock edge before the output moved, so it
   carries about half a step of error and depends on the ramp rate: over 300
   samples at tt the worst moved from 0.889 mV to 1.067 mV (runs/comparator_300.md
@@ -92,7 +95,8 @@ Comparator decisions
 Start-up bench step
   The start-up bench's 20 ns step bound held its 104 us run to 5200 steps,
   though only the enable edges need fine ones. At 100 ns it took 34 s instead
-  of 73 s at ss_hot, and its settling times agreed within 0.04 ns.
+  of 73 s (start-up bench, ss_hot), and its settling times agreed within
+  0.04 ns.
 
 Tight tolerance in the long runs
   The system bench took 12.7 minutes at tt. With a reltol of 1e-4 the 200 MHz
@@ -208,7 +212,8 @@ Input short too weak
   so calibration saw about half of a mixer offset and trimmed it as belvar's
   own. At 120 um the shunt bench still gave 17.5 percent at ss_hot, because the
   switch loses mobility hot. At 360 um it gives 6.6 percent at ss_hot, and the
-  bandwidth at ss_hot fell by 2 MHz.
+  bandwidth at ss_hot fell by 2 MHz (shunt and ac benches, extracted stage and
+  dac).
 
 Regulated level hot
   At ff transistors with wcs passives, 85 C and 1.08 V the loop regulated at
@@ -314,5 +319,7 @@ Supply coupling through the dac's bit nodes
   50 MHz (psrr bench, code 31, extracted). Every bit track crosses all six
   active rows and picks up 9 to 47 fF to vdd and to the master's gate line,
   which follows vdd at high frequency, and this does not scale with the bit's
-  weight. It is not mended. Shielding the tracks towards vss is the next step,
-  and the supply rejection row stays open.
+  weight. It is not mended: the supply rejection row is met with this coupling
+  in (-36.0 dB worst, ss_cold sample 10, extracted, in the CI run of the
+  drawn-core revision), and shielding the tracks towards vss is the next step
+  if a part needs more margin.
