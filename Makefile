@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := build/cosim/sar_cal_cosim.so
+MODEL := build/model/belvar.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIDE_CONFIGS := $(filter-out signoff/belvar.toml,$(CONFIGS))
 SYSTEM_RUN := build/signoff/belvar.sim.system/spec/system/tt
@@ -18,11 +19,11 @@ CROSSED := ff_hot_low,ss_cold_high,ss_cold_fastrc,ff_hot_slowrc,sf_cold,fs_hot
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
-.PHONY: all netlists layout pex layout-png cosim system test signoff clean records
+.PHONY: all netlists layout pex layout-png cosim model system test signoff clean records
 .PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac
 .DELETE_ON_ERROR:
 
-all: netlists layout pex cosim system
+all: netlists layout pex cosim model system
 
 netlists: $(NETLISTS)
 
@@ -67,6 +68,12 @@ $(COSIM): rtl/sar_cal_cosim.v rtl/sar_cal.sv
 	cd $(@D) && ngspice vlnggen ../../rtl/sar_cal_cosim.v ../../rtl/sar_cal.sv > vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen built no library"; tail -20 $(@D)/vlnggen.log; exit 1; }
 
+model: $(MODEL)
+
+$(MODEL): model/belvar.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { echo "openvaf refused the model"; cat $(@D)/openvaf.log; rm -f $@; exit 1; }
+
 # the whole circuit at tt, and a plot of its output and vctl
 system: build/plots/system_tt.png
 
@@ -76,7 +83,7 @@ build/plots/system_tt.png: netlists layout pex cosim
 	gnuplot -e "data='$(SYSTEM_RUN)/system.dat'; output='$@'" scripts/system_plot.gp
 
 # the drawn cells' own configurations are short and mostly single-threaded, so they run beside belvar
-test: netlists layout pex cosim
+test: netlists layout pex cosim model
 	tclsh tests/all.tcl
 	@mkdir -p build/test
 	@for config in $(SIDE_CONFIGS); do \

@@ -1,71 +1,10 @@
 # agc loop gain from transistor block runs at the corner that signoff sets
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts blocks.tcl]
 
-set root [pwd]
-set work $env(SIGNOFF_DIR)
+set work $blocks::work
 set amplitudes {0.02 0.045 0.1}
 set setpoints {0.15 0.3}
 set carrier 200e6
-
-proc deck {name body} {
-    global env root work
-    set path [file join $work $name.sp]
-    set channel [open $path w]
-    puts $channel "* belvar loop: $name"
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel ".include [file join $root spice vga_core.spice]"
-    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
-    puts $channel $body
-    puts $channel ".end"
-    close $channel
-
-    set log [file join $work $name.log]
-    set errors [file join $work $name.err]
-    cd $work
-    set failed [catch {exec ngspice -b $path > $log 2> $errors} message]
-    cd $root
-    if {$failed} {
-        error "ngspice failed on $name: $message"
-    }
-    set text ""
-    foreach file [list $log $errors] {
-        set channel [open $file r]
-        append text [read $channel]
-        close $channel
-    }
-    if {[regexp -line {^.*(Error|error:|failed|Timestep too small).*$} $text line]} {
-        error "ngspice reported a problem in $name: $line"
-    }
-}
-
-proc table {name} {
-    global work
-    return [measure::read_table [file join $work $name]]
-}
-
-# the signal path and its bias as in belvar: code 100000, range 01
-set core_circuit {
-vsup vdd 0 {vdd}
-ven en 0 {vddd}
-vhi hi 0 {vddd}
-vlo lo 0 0
-xbias vdd 0 en ictl idet iota idac bias_gen
-xcore vdd 0 inp inn outp outn vctl ictl idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi vcm vga_core
-}
-
-# loaded by the detector and 50 fF
-set path_circuit [string cat $core_circuit {
-xdet vdd 0 outp outn vdp vdn idet detector
-xota vdd 0 vdp vdn vset ota_out iota error_ota
-vset vset 0 0.25
-xsw 0 inp inn ota_out outp outn cmp_p cmp_n lo lo lo hi cal_switch
-xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
-cop outp 0 50f
-con outn 0 50f
-rip sp inp 50
-rin sn inn 50
-}]
 
 # gain law: chain gain at the carrier against vctl, input common mode at vcm; each point's
 # operating point needs gmin stepping, so the plain attempt is skipped
@@ -73,7 +12,7 @@ set sweep {}
 for {set step 0} {$step <= 60} {incr step} {
     lappend sweep [format %.3f [expr {$step * 0.01}]]
 }
-deck gainlaw [string cat $path_circuit [subst -nocommands {
+blocks::run gainlaw [string cat $blocks::path_circuit [subst -nocommands {
 vctl vctl 0 0
 vip sp 0 dc 0.33 ac 0.5
 vin sn 0 dc 0.33 ac -0.5
@@ -104,59 +43,11 @@ foreach point [measure::tagged $work gainlaw law] {
 # detector: mean output difference against output amplitude, and its output pole
 set levels {0.04 0.06 0.08 0.1 0.12 0.14 0.16 0.2}
 set hold 0.4e-6
-set pwl "0 [lindex $levels 0]"
-set measures {}
-set t 0.0
-foreach level $levels {
-    set next [expr {$t + $hold}]
-    append pwl " [expr {$t + 1e-9}] $level $next $level"
-    lappend measures "meas tran det_[expr {int($level * 1000)}] avg difference from=[expr {$next - 0.1e-6}] to=$next"
-    lappend measures "meas tran cm_[expr {int($level * 1000)}] avg middle from=[expr {$next - 0.1e-6}] to=$next"
-    set t $next
-}
-set echoes {}
-foreach level $levels {
-    set tag [expr {int($level * 1000)}]
-    lappend echoes "echo \"det $level \$&det_$tag \$&cm_$tag\""
-}
-deck detector [string cat {
-vsup vdd 0 {vdd}
-ven en 0 {vddd}
-xbias vdd 0 en ictl idet iota idac bias_gen
-xdet vdd 0 outp outn vdp vdn idet detector
-rnc ictl 0 20k
-bamp amp 0 v = pwl(time, } [join [split $pwl " "] ", "] {)
-bop sp 0 v = 0.33 + 0.25*v(amp)*sin(6.283185307*200e6*time)
-bon sn 0 v = 0.33 - 0.25*v(amp)*sin(6.283185307*200e6*time)
-rop sp outp 440
-ron sn outn 440
-cop outp 0 50f
-con outn 0 50f
-.tran 0.2n } $t {
-.control
-run
-let difference = v(vdp) - v(vdn)
-let middle = (v(vdp) + v(vdn))/2
-} [join $measures \n] "\n" [join $echoes \n] {
-set wr_singlescale
-set wr_vecnames
-wrdata detector.dat difference
-.endc
-}]
-
-set det_level {}
-set det_out {}
-set det_cm {}
-foreach point [measure::tagged $work detector det] {
-    lassign $point level out cm
-    lappend det_level $level
-    lappend det_out $out
-    lappend det_cm $cm
-}
+lassign [blocks::detector_sweep $levels $hold] det_level det_out det_cm
 # first-order equivalent of the detector's envelope response, from the step from 100 to 120 mVpp
 set step_index [lsearch $levels 0.12]
 set step_time [expr {$step_index * $hold}]
-set waveform [table detector.dat]
+set waveform [blocks::table detector.dat]
 set tau [measure::time_constant [measure::column $waveform time] [measure::column $waveform difference] \
     $step_time [expr {$step_time + $hold}]]
 set pole [expr {1.0 / (2 * acos(-1) * $tau)}]
@@ -170,36 +61,10 @@ proc detector_amplitude {target} {
     return [measure::interpolate $det_out $det_level $target]
 }
 
-# the set-point pair balances the detector pair at a difference found by a dc sweep of the ota
-proc ota_circuit {vset vctl} {
-    global core_circuit detector_cm
-    return [string cat $core_circuit [subst -nocommands {
-xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo hi cal_switch
-vip inp 0 0.33
-vin inn 0 0.33
-rnd idet 0 20k
-vcmd cmd 0 $detector_cm
-vdiff d 0 dc 0 ac 1
-edp vdp cmd d 0 0.5
-edn vdn cmd d 0 -0.5
-vset vset 0 $vset
-xota vdd 0 vdp vdn vset vctl iota error_ota
-lhold vctl vh 1e6
-vh vh 0 $vctl
-}]]
-}
-
 set points {}
 foreach vset $setpoints {
-    # first pass at mid control to find the balance, which hardly depends on vctl
-    deck balance_$vset [string cat [ota_circuit $vset 0.3] {
-.control
-dc vdiff -0.02 0.15 0.0005
-meas dc zero_current when i(vh)=0
-echo "balance $&zero_current"
-.endc
-}]
-    set balance [lindex [measure::tagged $work balance_$vset balance] 0 0]
+    # the balance hardly depends on vctl, so it is found once at mid control
+    set balance [blocks::ota_balance $vset $detector_cm]
     set output [detector_amplitude $balance]
     foreach input $amplitudes {
         set gain [expr {20.0 * log10($output / $input)}]
@@ -217,7 +82,7 @@ foreach point $points {
     lassign $point vset input balance output gain vctl
     incr index
 
-    deck ota_$index [string cat [ota_circuit $vset $vctl] [subst -nocommands {
+    blocks::run ota_$index [string cat [blocks::ota_circuit $vset $vctl $detector_cm] [subst -nocommands {
 .control
 alter vdiff dc = $balance
 ac dec 20 1k 1g
@@ -229,7 +94,7 @@ wrdata ota_$index.dat mag phase
 .endc
 }]]
 
-    deck control_$index [string cat $path_circuit [subst -nocommands {
+    blocks::run control_$index [string cat $blocks::path_circuit [subst -nocommands {
 vctl vctl 0 dc $vctl ac 1
 vip sp 0 0.33
 vin sn 0 0.33
@@ -252,8 +117,8 @@ wrdata control_$index.dat mag phase
     set slope_detector [expr {([measure::interpolate $det_level $det_out $near] - [measure::interpolate $det_level $det_out $far]) \
         / (20.0 * log10($near / $far))}]
 
-    set ota [table ota_$index.dat]
-    set control [table control_$index.dat]
+    set ota [blocks::table ota_$index.dat]
+    set control [blocks::table control_$index.dat]
     set frequencies [measure::column $ota frequency]
     set ota_mag [measure::column $ota mag]
     set ota_phase [measure::column $ota phase]

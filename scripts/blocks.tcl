@@ -1,0 +1,162 @@
+# block runs at the corner that signoff sets, shared by the loop and model benches
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval blocks {
+    variable root [pwd]
+    variable work $::env(SIGNOFF_DIR)
+    variable header [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join [pwd] spice vga_core.spice]]
+
+    # the signal path and its bias as in belvar: code 100000, range 01
+    variable core_circuit {
+vsup vdd 0 {vdd}
+ven en 0 {vddd}
+vhi hi 0 {vddd}
+vlo lo 0 0
+xbias vdd 0 en ictl idet iota idac bias_gen
+xcore vdd 0 inp inn outp outn vctl ictl idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi vcm vga_core
+}
+
+    # loaded by the detector and 50 fF
+    variable path_circuit [string cat $core_circuit {
+xdet vdd 0 outp outn vdp vdn idet detector
+xota vdd 0 vdp vdn vset ota_out iota error_ota
+vset vset 0 0.25
+xsw 0 inp inn ota_out outp outn cmp_p cmp_n lo lo lo hi cal_switch
+xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
+cop outp 0 50f
+con outn 0 50f
+rip sp inp 50
+rin sn inn 50
+}]
+}
+
+# writes and runs one deck in the run folder; a failed run or a log that reports a problem stops the bench
+proc blocks::run {name body {preamble ""}} {
+    variable root
+    variable work
+    variable header
+    set path [file join $work $name.sp]
+    set channel [open $path w]
+    puts $channel "* belvar block run: $name"
+    if {$preamble ne ""} {
+        puts $channel $preamble
+    }
+    foreach file $header {
+        puts $channel ".include $file"
+    }
+    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $work $name.log]
+    set errors [file join $work $name.err]
+    cd $work
+    set failed [catch {exec ngspice -b $path > $log 2> $errors} message]
+    cd $root
+    if {$failed} {
+        error "ngspice failed on $name: $message"
+    }
+    set text ""
+    foreach file [list $log $errors] {
+        set channel [open $file r]
+        append text [read $channel]
+        close $channel
+    }
+    if {[regexp -line {^.*(Error|error:|failed|Timestep too small).*$} $text line]} {
+        error "ngspice reported a problem in $name: $line"
+    }
+}
+
+proc blocks::table {name} {
+    variable work
+    return [measure::read_table [file join $work $name]]
+}
+
+# detector alone from bias_gen, driven through the stage's load resistance: mean output
+# difference and output common mode against differential amplitude, 0.4 us at each level,
+# and its waveform in detector.dat; returns {levels outputs commons}
+proc blocks::detector_sweep {levels hold} {
+    variable work
+    set pwl "0 [lindex $levels 0]"
+    set measures {}
+    set t 0.0
+    foreach level $levels {
+        set next [expr {$t + $hold}]
+        append pwl " [expr {$t + 1e-9}] $level $next $level"
+        lappend measures "meas tran det_[expr {int($level * 1000)}] avg difference from=[expr {$next - 0.1e-6}] to=$next"
+        lappend measures "meas tran cm_[expr {int($level * 1000)}] avg middle from=[expr {$next - 0.1e-6}] to=$next"
+        set t $next
+    }
+    set echoes {}
+    foreach level $levels {
+        set tag [expr {int($level * 1000)}]
+        lappend echoes "echo \"det $level \$&det_$tag \$&cm_$tag\""
+    }
+    blocks::run detector [string cat {
+vsup vdd 0 {vdd}
+ven en 0 {vddd}
+xbias vdd 0 en ictl idet iota idac bias_gen
+xdet vdd 0 outp outn vdp vdn idet detector
+rnc ictl 0 20k
+bamp amp 0 v = pwl(time, } [join [split $pwl " "] ", "] {)
+bop sp 0 v = 0.33 + 0.25*v(amp)*sin(6.283185307*200e6*time)
+bon sn 0 v = 0.33 - 0.25*v(amp)*sin(6.283185307*200e6*time)
+rop sp outp 440
+ron sn outn 440
+cop outp 0 50f
+con outn 0 50f
+.tran 0.2n } $t {
+.control
+run
+let difference = v(vdp) - v(vdn)
+let middle = (v(vdp) + v(vdn))/2
+} [join $measures \n] "\n" [join $echoes \n] {
+set wr_singlescale
+set wr_vecnames
+wrdata detector.dat difference
+.endc
+}]
+
+    set outputs {}
+    set commons {}
+    foreach point [measure::tagged $work detector det] {
+        lassign $point level out cm
+        lappend outputs $out
+        lappend commons $cm
+    }
+    return [list $levels $outputs $commons]
+}
+
+# the error ota at a set point with vctl held by a large inductor: the detector difference
+# vdiff is swept about the detector's output common mode
+proc blocks::ota_circuit {vset vctl common} {
+    variable core_circuit
+    return [string cat $core_circuit [subst -nocommands {
+xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo hi cal_switch
+vip inp 0 0.33
+vin inn 0 0.33
+rnd idet 0 20k
+vcmd cmd 0 $common
+vdiff d 0 dc 0 ac 1
+edp vdp cmd d 0 0.5
+edn vdn cmd d 0 -0.5
+vset vset 0 $vset
+xota vdd 0 vdp vdn vset vctl iota error_ota
+lhold vctl vh 1e6
+vh vh 0 $vctl
+}]]
+}
+
+# detector difference at which the ota's output current is zero
+proc blocks::ota_balance {vset common} {
+    variable work
+    blocks::run balance_$vset [string cat [blocks::ota_circuit $vset 0.3 $common] {
+.control
+dc vdiff -0.02 0.15 0.0005
+meas dc zero_current when i(vh)=0
+echo "balance $&zero_current"
+.endc
+}]
+    return [lindex [measure::tagged $work balance_$vset balance] 0 0]
+}
