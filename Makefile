@@ -67,6 +67,11 @@ $(COSIM): rtl/sar_cal_cosim.v rtl/sar_cal.sv
 	cd $(@D) && ngspice vlnggen ../../rtl/sar_cal_cosim.v ../../rtl/sar_cal.sv > vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen built no library"; tail -20 $(@D)/vlnggen.log; exit 1; }
 
+# the calibration logic through the stock OpenROAD flow, afresh into build/flow
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
 # the whole circuit at tt, and a plot of its output and vctl
 system: build/plots/system_tt.png
 
