@@ -74,6 +74,11 @@ $(MODEL): model/belvar.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { echo "openvaf refused the model"; cat $(@D)/openvaf.log; rm -f $@; exit 1; }
 
+# the calibration logic through the stock OpenROAD flow, afresh into build/flow
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
 # the whole circuit at tt, and a plot of its output and vctl
 system: build/plots/system_tt.png
 
