@@ -1,0 +1,3 @@
+module logic_fatal;
+  initial $fatal(1, "stopped before its figure");
+endmodule
