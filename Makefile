@@ -20,7 +20,7 @@ LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
 .PHONY: all netlists layout pex layout-png cosim model system test signoff clean records
-.PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac
+.PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac model-sweep
 .DELETE_ON_ERROR:
 
 all: netlists layout pex cosim model system
@@ -114,7 +114,7 @@ define record
 	@test "$$(cat build/runs/$(1).status)" = 0
 endef
 
-records: comparator-300 trim-agc-point dac-range11 crossed
+records: comparator-300 trim-agc-point dac-range11 crossed model-sweep
 
 comparator-300: netlists
 	$(call record,comparator_300,signoff/belvar.toml comparator --corner tt --samples 300,Comparator offset with 300 samples at tt,$@)
@@ -125,6 +125,16 @@ trim-agc-point: netlists layout pex cosim
 dac-range11: netlists layout pex cosim
 	$(call record,dac_range11_ac,signoff/belvar.toml ac --corner ss_cold --at range1=1 --at range0=1 --at code=0$(comma)63,Signal path at range 11 and both code ends at ss_cold,$@)
 	$(call record,dac_range11_trim,signoff/belvar.toml trim --corner ss_cold --at range1=1 --at range0=1,Calibration at range 11 at ss_cold,$@)
+
+# the model bench at the four corners, then the model's full dynamic range at each corner's parameters
+model-sweep: netlists layout pex model
+	$(call record,model_sweep,signoff/belvar.toml model --corner tt$(comma)ss_hot$(comma)ss_cold$(comma)ff_cold,Model against the transistors and its full dynamic-range sweep,$@)
+	tclsh scripts/model_sweep.tcl build/runs/model_sweep $(MODEL) runs/model_sweep_levels doc/model_sweep.png > build/runs/model_sweep_levels.log 2>&1 \
+	  || { cat build/runs/model_sweep_levels.log; exit 1; }
+	{ echo; echo "## Dynamic-range sweep"; echo; \
+	  echo "Written by \`tclsh scripts/model_sweep.tcl\` from the model cards of the runs above: the loop settles on 20 mVpp at 200 MHz from maximum gain, then the input steps to each amplitude at 3 us. Output level over the last 0.3 us of 6 us; settling to within 1 dB of it. runs/model_sweep_levels.csv holds the figures and doc/model_sweep.png plots them."; \
+	  echo; echo '```'; cat build/runs/model_sweep_levels.log; echo '```'; } >> runs/model_sweep.md
+	cp build/runs/model_sweep/spec/model/tt/model_gain.png doc/model_gain_tt.png
 
 crossed: crossed-belvar crossed-vga_stage crossed-trim_dac
 

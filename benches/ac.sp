@@ -56,6 +56,9 @@ foreach shift -0.03 0.03
   echo "at input common mode vcm $shift V: stage 1 out $&cm1 V, stage 2 out $&cm2 V, tail vsd $&tail1 and $&tail2 V, pair vsd $&pair1 and $&pair2 V"
   ac dec 40 1meg 5g
   let g = db(v(outp) - v(outn))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata response_{$shift}.dat g
   meas ac g100 find g at=100meg
   let g3 = g100 - 3
   meas ac bw when g=g3 fall=1
