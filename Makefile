@@ -19,7 +19,7 @@ CROSSED := ff_hot_low,ss_cold_high,ss_cold_fastrc,ff_hot_slowrc,sf_cold,fs_hot
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
-.PHONY: all netlists layout pex layout-png cosim model system test signoff clean records
+.PHONY: all netlists layout pex layout-png cosim model system test signoff clean records datasheet-plots
 .PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac model-sweep
 .DELETE_ON_ERROR:
 
@@ -87,6 +87,13 @@ build/plots/system_tt.png: netlists layout pex cosim
 	@mkdir -p $(@D)
 	gnuplot -e "data='$(SYSTEM_RUN)/system.dat'; output='$@'" scripts/system_plot.gp
 
+# the datasheet's figures from the folder of a whole run of signoff/belvar.toml (make test)
+DATASHEET_RUN ?= build/signoff/belvar
+
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl $(DATASHEET_RUN) build/plots/datasheet
+	gnuplot -e "data='build/plots/datasheet'; doc='doc'" scripts/datasheet_plots.gp
+
 # the drawn cells' own configurations are short and mostly single-threaded, so they run beside belvar
 test: netlists layout pex cosim model
 	tclsh tests/all.tcl
@@ -132,7 +139,7 @@ model-sweep: netlists layout pex model
 	tclsh scripts/model_sweep.tcl build/runs/model_sweep $(MODEL) runs/model_sweep_levels doc/model_sweep.png > build/runs/model_sweep_levels.log 2>&1 \
 	  || { cat build/runs/model_sweep_levels.log; exit 1; }
 	{ echo; echo "## Dynamic-range sweep"; echo; \
-	  echo "Written by \`tclsh scripts/model_sweep.tcl\` from the model cards of the runs above: the loop settles on 20 mVpp at 200 MHz from maximum gain, then the input steps to each amplitude at 3 us. Output level over the last 0.3 us of 6 us; settling to within 1 dB of it. runs/model_sweep_levels.csv holds the figures and doc/model_sweep.png plots them."; \
+	  echo "Written by \`tclsh scripts/model_sweep.tcl\` from the model cards of the runs above, so every figure in this section is the model's: the loop settles on 20 mVpp at 200 MHz from maximum gain, then the input steps to each amplitude at 3 us. Output level over the last 0.3 us of 6 us; settling to within 1 dB of it. runs/model_sweep_levels.csv holds the figures and doc/model_sweep.png plots them."; \
 	  echo; echo '```'; cat build/runs/model_sweep_levels.log; echo '```'; } >> runs/model_sweep.md
 	cp build/runs/model_sweep/spec/model/tt/model_gain.png doc/model_gain_tt.png
 

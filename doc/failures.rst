@@ -259,6 +259,36 @@ Bench time and measurement
   capped the solver's step (1 ns now), and a measure of v(srcp, srcn) failed on
   the space in the name (a difference vector now).
 
+Model
+-----
+
+Stage response fitted without x
+  Fitting x, the zero and the output pole together to stage 1's response at
+  maximum gain ran off to an x of 1e9 with the zero at 0 Hz (model bench,
+  tt), because stage 1's response shows no lift that would fix x. x is now
+  read from the source nodes, which follow the input by x/(1 + x), and only
+  the zero and the output pole are fitted. x is 0.283 at tt, and k comes out
+  at 14.91, close to the 14.9 that the resistors' 2 RL/Rs gives.
+
+Logistic gain law
+  With x in proportion to a logistic tail share, the model stood 0.47 dB above
+  the transistors at vctl 0.25 V (model bench, tt), where the pair leaves weak
+  inversion. x now follows the share to a fitted power (1.55 and 1.63 for the
+  two stages at tt), which leaves 0.04 dB on the stage runs.
+
+Feedthrough at the end of the control range
+  With the gain law alone, the model fell 0.79 dB below the transistors at
+  -24 dB (vctl 0.475 V, model bench, tt), where stage 2's gate-drain coupling
+  (-31.8 dB at 100 MHz with its tail off) adds to what the stage passes. The
+  model carries that path as ft2, from stage 2's gain at vctl 0.7 V, and the
+  worst difference at tt fell to 0.18 dB.
+
+Planted fault too weak
+  A stage 2 instance line copied from stage 1, with its second tail gate on
+  vdd, moved gain_err_db only to 1.22 dB at tt, because that tail is one
+  seventh of the stage's. The planted model fault swaps stage 2's tail and
+  bleed gate pins instead, which gives 22.8 dB at tt.
+
 Layout
 ------
 

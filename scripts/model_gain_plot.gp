@@ -1,4 +1,5 @@
 set terminal pngcairo size 640,420 font ",10"
+set termoption noenhanced
 set output output
 set xlabel "vctl (V)"
 set ylabel "chain gain at 100 MHz (dB)"

@@ -10,22 +10,28 @@ if {$plot eq ""} {
 if {![file exists $osdi]} {
     error "no compiled model at $osdi"
 }
+set osdi [file normalize $osdi]
 set amplitudes {0.002 0.005 0.01 0.02 0.045 0.1 0.2 0.5 1.0}
 set step 3e-6
 set stop 6e-6
 set corners {tt ss_hot ss_cold ff_cold}
-set work [file normalize [file join $runs sweep]]
+set runs [file normalize $runs]
+set stem [file normalize $stem]
+set plot [file normalize $plot]
+set home [pwd]
+set work [file join $runs sweep]
 file mkdir $work
 
 proc simulate {name card amplitude} {
-    global work osdi step stop
+    global work osdi step stop home
+    set rise [expr {$step + 1e-9}]
     set deck [file join $work $name.sp]
     set channel [open $deck w]
     puts $channel "* belvar model sweep: $name"
     puts $channel $card
     puts $channel [subst -nocommands {
 nmodel in out vctl vset vdet belvar_corner
-bamp amp 0 v = pwl(time, 0, 0.02, $step, 0.02, [expr {$step + 1e-9}], $amplitude, $stop, $amplitude)
+bamp amp 0 v = pwl(time, 0, 0.02, $step, 0.02, $rise, $amplitude, $stop, $amplitude)
 bin in 0 v = 0.5*v(amp)*sin(6.283185307*200e6*time)
 vset vset 0 0.25
 .save v(out) v(vctl)
@@ -43,7 +49,7 @@ wrdata $name.dat v(out) v(vctl)
     set log [file join $work $name.log]
     cd $work
     set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd [file dirname $work]
+    cd $home
     set channel [open $log r]
     set text [read $channel]
     close $channel

@@ -1,4 +1,5 @@
 set terminal pngcairo size 640,600 font ",10"
+set termoption noenhanced
 set output output
 set multiplot layout 2,1
 set logscale x
