@@ -93,6 +93,7 @@ DATASHEET_RUN ?= build/signoff/belvar
 datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl $(DATASHEET_RUN) build/plots/datasheet
 	gnuplot -e "data='build/plots/datasheet'; doc='doc'" scripts/datasheet_plots.gp
+	gnuplot -e "data='$(DATASHEET_RUN)/spec/system/tt/system.dat'; output='doc/system_tt.png'" scripts/system_plot.gp
 
 # the drawn cells' own configurations are short and mostly single-threaded, so they run beside belvar
 test: netlists layout pex cosim model

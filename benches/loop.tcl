@@ -6,39 +6,12 @@ set amplitudes {0.02 0.045 0.1}
 set setpoints {0.15 0.3}
 set carrier 200e6
 
-# gain law: chain gain at the carrier against vctl, input common mode at vcm; each point's
-# operating point needs gmin stepping, so the plain attempt is skipped
+# gain law: chain gain at the carrier against vctl
 set sweep {}
 for {set step 0} {$step <= 60} {incr step} {
     lappend sweep [format %.3f [expr {$step * 0.01}]]
 }
-blocks::run gainlaw [string cat $blocks::path_circuit [subst -nocommands {
-vctl vctl 0 0
-vip sp 0 dc 0.33 ac 0.5
-vin sn 0 dc 0.33 ac -0.5
-.options noopiter
-.control
-op
-let cm = v(vcm)
-alter vip dc = \$&cm
-alter vin dc = \$&cm
-foreach value $sweep
-  alter vctl dc = \$value
-  ac lin 1 200meg 200meg
-  let gain = db(v(outp) - v(outn))
-  echo "law \$value \$&gain"
-  destroy
-end
-.endc
-}]]
-
-set law_vctl {}
-set law_gain {}
-foreach point [measure::tagged $work gainlaw law] {
-    lassign $point v g
-    lappend law_vctl $v
-    lappend law_gain $g
-}
+lassign [blocks::chain_gain gainlaw $blocks::path_circuit $sweep $carrier] law_vctl law_gain
 
 # detector: mean output difference against output amplitude, and its output pole
 set levels {0.04 0.06 0.08 0.1 0.12 0.14 0.16 0.2}

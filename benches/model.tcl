@@ -12,7 +12,7 @@ if {![file exists $osdi]} {
 set pi [expr {acos(-1)}]
 
 # the two stages, their bias and their loads, assembled here from the leaf cells
-set stages_circuit {
+set stages_circuit [string cat {
 vsup vdd 0 {vdd}
 ven en 0 {vddd}
 vhi hi 0 {vddd}
@@ -22,16 +22,7 @@ xctl vdd 0 ictl vctl vtail vbleed vcm gain_ctrl
 xfirst vdd 0 inp inn mid_p mid_n vtail vdd vbleed first_p first_n vga_stage
 xdac vdd 0 idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi first_n first_p trim_dac
 xsecond vdd 0 mid_p mid_n outp outn vtail vtail vbleed second_p second_n vga_stage
-xdet vdd 0 outp outn vdp vdn idet detector
-xota vdd 0 vdp vdn vset ota_out iota error_ota
-vset vset 0 0.25
-xsw 0 inp inn ota_out outp outn cmp_p cmp_n lo lo lo hi cal_switch
-xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
-cop outp 0 50f
-con outn 0 50f
-rip sp inp 50
-rin sn inn 50
-}
+} $blocks::loads]
 
 # gain law of each stage at 30 mhz, above the detector's coupling and below the stage poles;
 # the source nodes follow the input by x/(1 + x), which gives x = gm Rs/2 itself
@@ -235,32 +226,7 @@ set chain_points {}
 for {set step 0} {$step <= 28} {incr step} {
     lappend chain_points [format %.3f [expr {$step * 0.025}]]
 }
-blocks::run chain [string cat $blocks::path_circuit [subst -nocommands {
-vctl vctl 0 0
-vip sp 0 dc 0.33 ac 0.5
-vin sn 0 dc 0.33 ac -0.5
-.options noopiter
-.control
-op
-let cm = v(vcm)
-alter vip dc = \$&cm
-alter vin dc = \$&cm
-foreach value $chain_points
-  alter vctl dc = \$value
-  ac lin 1 100meg 100meg
-  let gain = db(v(outp) - v(outn))
-  echo "chain \$value \$&gain"
-  destroy
-end
-.endc
-}]]
-set chain_vctl {}
-set chain_gain {}
-foreach point [measure::tagged $work chain chain] {
-    lassign $point v g
-    lappend chain_vctl $v
-    lappend chain_gain $g
-}
+lassign [blocks::chain_gain chain $blocks::path_circuit $chain_points 100e6] chain_vctl chain_gain
 
 # the control range runs from the clamp at maximum gain to -20 dB, which regulates 1 Vpp to 100 mVpp
 set compared_vctl {}

@@ -16,8 +16,8 @@ xbias vdd 0 en ictl idet iota idac bias_gen
 xcore vdd 0 inp inn outp outn vctl ictl idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi vcm vga_core
 }
 
-    # loaded by the detector and 50 fF
-    variable path_circuit [string cat $core_circuit {
+    # what belvar hangs on the outputs and the mixer's source resistance
+    variable loads {
 xdet vdd 0 outp outn vdp vdn idet detector
 xota vdd 0 vdp vdn vset ota_out iota error_ota
 vset vset 0 0.25
@@ -27,7 +27,8 @@ cop outp 0 50f
 con outn 0 50f
 rip sp inp 50
 rin sn inn 50
-}]
+}
+    variable path_circuit [string cat $core_circuit $loads]
 }
 
 # writes and runs one deck in the run folder; a failed run or a log that reports a problem stops the bench
@@ -71,6 +72,39 @@ proc blocks::run {name body {preamble ""}} {
 proc blocks::table {name} {
     variable work
     return [measure::read_table [file join $work $name]]
+}
+
+# chain gain at one frequency against vctl, input common mode at vcm, as {vctls gains}; each
+# point's operating point needs gmin stepping, so the plain attempt is skipped
+proc blocks::chain_gain {name circuit points frequency} {
+    variable work
+    blocks::run $name [string cat $circuit [subst -nocommands {
+vctl vctl 0 0
+vip sp 0 dc 0.33 ac 0.5
+vin sn 0 dc 0.33 ac -0.5
+.options noopiter
+.control
+op
+let cm = v(vcm)
+alter vip dc = \$&cm
+alter vin dc = \$&cm
+foreach value $points
+  alter vctl dc = \$value
+  ac lin 1 $frequency $frequency
+  let gain = db(v(outp) - v(outn))
+  echo "law \$value \$&gain"
+  destroy
+end
+.endc
+}]]
+    set vctls {}
+    set gains {}
+    foreach point [measure::tagged $work $name law] {
+        lassign $point v g
+        lappend vctls $v
+        lappend gains $g
+    }
+    return [list $vctls $gains]
 }
 
 # detector alone from bias_gen, driven through the stage's load resistance: mean output

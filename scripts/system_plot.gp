@@ -1,5 +1,6 @@
 # output and vctl of the system bench; call with data and output set by -e
 set terminal pngcairo size 800,450 font ",10"
+set termoption noenhanced
 set output output
 set multiplot layout 2,1
 set lmargin 10
