@@ -19,8 +19,8 @@ set autoscale
 set output doc."/offset_trim.png"
 set xlabel "mismatch sample (12 a corner: tt, ss_hot, ss_cold, ff_cold)"
 set ylabel "input-referred offset (mV)"
-set yrange [-0.1:3.5]
-set key top right
+set yrange [-0.1:4.0]
+set key top left horizontal
 set title "Offset magnitude before and after calibration"
 plot data."/offsets.dat" using 1:2 with points pointtype 6 pointsize 0.9 title "before trim", \
      data."/offsets.dat" using 1:3 with points pointtype 7 pointsize 0.7 title "after trim", \

@@ -1,10 +1,23 @@
 # datasheet table of every row: limit, worst, typical and best over the corners, from a run's
-# spec/values.csv and the configuration's rows
+# spec/values.csv and the configuration's rows; a printed row has its highest figure under
+# worst and its lowest under best
 # usage: tclsh scripts/datasheet_table.tcl VALUES_CSV CONFIG...
 lassign $argv values
 set configs [lrange $argv 1 end]
 if {$values eq "" || [llength $configs] == 0} {
     error "usage: datasheet_table.tcl VALUES_CSV CONFIG..."
+}
+
+# what a bench simulates: the drawn cells extracted and the others schematic, the model against
+# those, the logic's RTL, or the routed logic
+proc source_of {figure} {
+    switch -- [lindex [split $figure .] 0] {
+        model {return "model against extracted and schematic"}
+        logic {return "RTL"}
+        flow {return "routed layout"}
+        comparator {return "schematic"}
+        default {return "extracted and schematic"}
+    }
 }
 
 # rows in the order of the configurations, with their bounds
@@ -40,12 +53,14 @@ if {$header ne "row,where,value,unit,netlist"} {
     error "$values does not start with the header of spec/values.csv"
 }
 set figures [dict create]
+set netlists [dict create]
 while {[gets $channel line] >= 0} {
     lassign [split $line ,] name where value unit netlist
     if {![string is double -strict $value]} {
         error "$values: '$line' holds no number"
     }
     dict lappend figures $name [list $where $value]
+    dict set netlists $name $netlist
 }
 close $channel
 
@@ -58,11 +73,12 @@ puts "     - Worst"
 puts "     - Typical (tt)"
 puts "     - Best"
 puts "     - Unit"
+puts "     - Netlist"
 foreach row $rows {
     set name [dict get $row name]
     set limit [expr {[dict get $row max] ne "" ? "at most [dict get $row max]" :
         [dict get $row min] ne "" ? "at least [dict get $row min]" : "printed"}]
-    if {[dict get $row stretch]} {
+    if {[dict get $row stretch] && $limit ne "printed"} {
         append limit " (stretch)"
     }
     if {![dict exists $figures $name]} {
@@ -95,4 +111,9 @@ foreach row $rows {
         puts "     - $cell"
     }
     puts "     - [dict get $row unit]"
+    if {[dict exists $netlists $name] && [dict get $netlists $name] eq "layout"} {
+        puts "     - extracted"
+    } else {
+        puts "     - [source_of [dict get $row figure]]"
+    }
 }

@@ -22,7 +22,7 @@ belvar is the baseband variable-gain amplifier, with automatic gain control, for
 
 ## Results
 
-The table is spec/table.md of the CI run of this revision (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator and supply rows). vga_stage and trim_dac are drawn, and every bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The verdict of that run is SIGNOFF OPEN, because the rows in signoff/pending are not met or not built. The drawn cells' own configurations end SIGNOFF PASS: stage gain at 100 MHz at least 10.01 dB (limit 9 dB, ss_hot) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner).
+The table is spec/table.md of the CI run of revision cc8ed8b on a clean clone (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator and supply rows). vga_stage and trim_dac are drawn, and every analog bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The model row compares the Verilog-A model with those netlists, the logic rows are RTL in Icarus, and the flow rows are the routed sar_cal. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml, and the drawn cells' own configurations end SIGNOFF PASS too: stage gain at 100 MHz at least 10.01 dB (limit 9 dB, ss_hot) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner). Items that no row holds yet, such as the crossed corners, stay in signoff/pending and are described in the datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,18 +41,18 @@ The table is spec/table.md of the CI run of this revision (`make test`, which ru
 | Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -36.027 | dB | ss_cold sample 10 | -52.587 | -36.027 | met on the schematic |
 | Power at maximum gain, typical | at most 8 | 4.7762 | mW | tt | 4.7762 | 4.7762 | met on the schematic |
 | Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.093712 | us | ss_hot | 0.0525 | 0.093712 | met on the schematic |
-| Model gain against the transistors at 100 MHz, worst over the control range | at most 1 |  | dB |  |  |  | not measured |
-| Self-checking bench failures of the calibration logic | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and antenna violations of the calibration logic | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack, slow corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Model gain against the transistors at 100 MHz, worst over the control range | at most 1 | 0.3151 | dB | ff_cold | 0.1078 | 0.3151 | met on the schematic |
+| Self-checking bench failures of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and antenna violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack, slow corner, 5 percent derate | at least 0 | 0.3466 | ns | tt | 0.3466 | 0.3466 | met |
+| Worst setup or hold slack, fast corner, 5 percent derate | at least 0 | 0.1157 | ns | tt | 0.1157 | 0.1157 | met |
 | Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 1.6459 | mV | ff_cold sample 6 | 0.03094 | 1.6459 | met on the schematic |
 | Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source | at most 10 | 6.6244 | percent | ss_hot | 2.6086 | 6.6244 | met on the schematic |
 
 ![Output and vctl of the system bench at tt](doc/system_tt.png)
 
-Output difference and vctl of the system bench at tt in the same run (extracted stages and dac, other cells schematic): calibration with the input quiet until done at 1.77 us, then 200 MHz at 20, 100 and 45 mVpp.
+Output difference and vctl of the system bench at tt in the same run (extracted stages and dac, other cells schematic): calibration with the input quiet until done at 1.77 us, then 200 MHz at 20, 100 and 45 mVpp. The datasheet, doc/datasheet.rst, has the frequency response at the corners, the model against the transistors, the model's dynamic-range sweep and the offsets before and after calibration.
 
 ## Ports
 
@@ -95,6 +95,16 @@ The trim DAC steers 63 binary-weighted units into one or the other stage 1 sourc
 | belvar | SPICE | The IP: belvar_analog with sar_cal through d_cosim, with exactly the ports above |
 | sar_cal | SystemVerilog | Synchroniser, 64-clock wait, six trials, release |
 
+The full description, with the calibration sequence clock by clock and every row's figures at the four corners, is in doc/datasheet.rst.
+
+## Model
+
+model/belvar.va is a Verilog-A model of the gain path and the loop for OpenVAF, continuous-time only: each stage's gain law against the tail gates, its zero of Rs Cs with the pole that the degeneration moves, its output pole and its limiting, the detector's square law with its input coupling and two poles, the OTA's transconductance into the loop capacitor, and the pole from vctl to the tail gates. The model bench (benches/model.tcl) takes every parameter from block runs at the corner that signoff sets, with the stages assembled from the leaf cells, and compares the model's chain gain at 100 MHz with belvar's own signal path over the control range. `make model-sweep` runs that bench at the four corners and then the model's dynamic-range sweep from 2 mVpp to 1 Vpp, and records both in runs/model_sweep.md.
+
+## Calibration logic
+
+sar_cal has two benches in Icarus, run together as the logic bench (benches/logic.tcl). The self-checking bench (benches/sar_cal_tb.sv) wraps the logic in a model of the analog side, with an input offset, the chain gain, the trim DAC at each range setting and a comparator with its own offset, and checks the code found against the one the DAC's thresholds give, the sequence clock by clock, en dropped in the wait and in the trials, and the reset state while en is low. The reset test (benches/sar_cal_reset_tb.sv) starts every flop unknown with en low and counts unknown outputs. The flow bench (flow/flow.tcl) takes sar_cal through the kit's stock OpenROAD flow in $FLOW_HOME with sg13g2_stdcell, repairing at the slow and fast Liberty corners, stops before the flow's lvs step, and times the routed design at each corner with the flow's parasitics and a 5 percent derate. `make flow` reruns it into build/flow, where flow.log and timing_slow.log and timing_fast.log hold its reports.
+
 ## Layout
 
 vga_stage and trim_dac are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and draw the wiring. In the stage, each side of the input pair and of the split tail is drawn as interleaved units with dummies at the row ends, the loads and bleeds are interleaved, Rs and Cs lie between the source nodes, and both halves are mirror images. The DAC's unit sources form an array with the larger bits' units spread about its centre, and the steering switches sit beside it with iup and idn routed alike.
@@ -105,12 +115,12 @@ Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/
 
 ## Setup
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, tclsh with tcllib, gnuplot, the SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, OpenVAF, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, tclsh with tcllib, gnuplot, the SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
 
-    make          # netlists, layouts, extraction, the logic library, and the whole circuit at tt with build/plots/system_tt.png
+    make          # netlists, layouts, extraction, the logic library, the model, and the whole circuit at tt with build/plots/system_tt.png
     make test     # tcltest cases, then signoff run on each configuration in signoff/
 
-Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) and `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml). `make layout-png` redraws the pictures of the drawn cells and needs xvfb-run and ImageMagick.
+Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml) and `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells and needs xvfb-run and ImageMagick.
 
 ## Layout of the repository
 
@@ -120,9 +130,11 @@ Runs too long for CI are make targets that write their result under runs/, misse
 | layout | Magic scripts of the drawn cells |
 | spice | vga_core, belvar_analog and belvar |
 | rtl | sar_cal and its d_cosim wrapper |
-| benches | Testbenches, plain ngspice decks and the loop command bench |
-| scripts | Measurements, the extraction merge and the layout pictures, in Tcl |
+| model | The Verilog-A model |
+| flow | The flow script of sar_cal, its configuration and constraints |
+| benches | Testbenches: plain ngspice decks, the loop, model and logic command benches, and the logic's SystemVerilog benches |
+| scripts | Measurements, fits, the model sweep, the extraction merge and the pictures, in Tcl |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | The configurations, the locked limits and the pending list |
 | runs | Recorded runs and the attempts on rows still open |
-| doc | Design review, design failures and the pictures |
+| doc | Datasheet, design review, design failures and the pictures |
