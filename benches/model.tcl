@@ -1,5 +1,5 @@
 # verilog-a model of the gain path and agc: parameters from block runs at the corner that
-# signoff sets, then its chain gain at 100 mhz against the transistors across the control range
+# signoff sets, then its chain gain at 100 MHz against the transistors across the control range
 source [file join [file dirname [info script]] .. scripts blocks.tcl]
 source [file join [file dirname [info script]] .. scripts fit.tcl]
 source [file join [file dirname [info script]] .. scripts model.tcl]
@@ -24,7 +24,7 @@ xdac vdd 0 idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi first_n first_p trim_d
 xsecond vdd 0 mid_p mid_n outp outn vtail vtail vbleed second_p second_n vga_stage
 } $blocks::loads]
 
-# gain law of each stage at 30 mhz, above the detector's coupling and below the stage poles;
+# gain law of each stage at 30 MHz, above the detector's coupling and below the stage poles;
 # the source nodes follow the input by x/(1 + x), which gives x = gm Rs/2 itself
 set law_points {}
 for {set step 0} {$step <= 35} {incr step} {
@@ -90,11 +90,7 @@ foreach point [measure::tagged $work stages law] {
 
 # each stage's k = a (1 + x)/x at maximum gain, its zero and output pole there, then its gain law
 set response [blocks::table stages_response.dat]
-set frequencies {}
-set columns {}
-foreach f [measure::column $response frequency] {
-    lappend frequencies $f
-}
+set frequencies [measure::column $response frequency]
 set parameters {}
 foreach stage {1 2} name {first second} law [list $law_first $law_second] xs [list $law_x1 $law_x2] {
     set x [lindex $xs 0]
@@ -117,7 +113,7 @@ foreach stage {1 2} name {first second} law [list $law_first $law_second] xs [li
         $stage [lindex $law 0] $x $k [expr {$fz / 1e6}] [expr {$fo / 1e6}] $v0 [expr {$vs * 1e3}] $alpha]
 }
 
-# feedthrough: what stage 2 passes with its tail off, through its pair's gate-drain capacitance
+# feedthrough: what stage 2 still passes with its tail off, taken as rising with frequency
 set through [expr {10 ** ([lindex $law_second end] / 20.0) / (2 * $pi * 30e6)}]
 lappend parameters ft2 $through
 puts [format "stage 2: feedthrough %.2f dB at 100 MHz" [expr {20.0 * log10(2 * $pi * 100e6 * $through)}]]
@@ -221,7 +217,7 @@ set fctl [model::corner [measure::column $control frequency] [measure::column $c
 lappend parameters fctl $fctl
 puts [format "control: pole %.1f MHz" [expr {$fctl / 1e6}]]
 
-# transistors: the signal path of belvar at 100 mhz, loaded as in belvar
+# transistors: the signal path of belvar at 100 MHz, loaded as in belvar
 set chain_points {}
 for {set step 0} {$step <= 28} {incr step} {
     lappend chain_points [format %.3f [expr {$step * 0.025}]]

@@ -6,10 +6,11 @@ of the I channel of a broadband receiver on IHP SG13G2. Two PMOS stages with
 RC source degeneration amplify the mixer output by up to 20 dB, and a loop
 made of a squaring detector, an error OTA and a loop capacitor holds the
 differential output at about 100 mVpp. On transistors the output moves by
-0.30 dB at most from 20 to 100 mVpp at 200 MHz, and the model keeps it within
-1.2 dB from 20 mVpp to 1 Vpp at every corner. Each time the block is enabled, a six-bit successive-approximation
-search trims the first stage's offset before the loop is released. The block
-draws 4.8 mW from 1.2 V at maximum gain.
+0.30 dB at most from 20 to 100 mVpp at 200 MHz, and the model keeps it
+within 1.2 dB from 20 mVpp to 1 Vpp at every corner. Each time the block is
+enabled, a six-bit successive-approximation search trims the first stage's
+offset before the loop is released. The block draws 4.8 mW from 1.2 V at
+maximum gain.
 
 .. code-block:: text
 
@@ -196,8 +197,9 @@ counts rising clock edges as follows.
      - short, hold and cmp_en fall and done rises; the loop acquires from
        maximum gain
 
-At 50 MHz done rises 1.68 us after en. The system bench sees it at 1.77 us,
-which includes the first clock edge after en.
+At 50 MHz done rises 83 clock periods after the first clock edge with en
+high, 1.66 to 1.68 us after en. In the system bench en rises at 0.1 us and
+done at 1.77 us.
 
 Performance
 -----------
@@ -476,7 +478,7 @@ node voltages. Its equations are the following.
   trim DAC's current leaves in stage 1.
 - Stage response: (1 + s/wz)/((1 + s/(wz (1 + x)))(1 + s/wo)), the zero of
   Rs Cs with its pole moved up by 1 + x, then the output pole. Stage 2 adds
-  the coupling of its pair with the tail off, ft2 times the derivative of its
+  what it still passes with its tail off, ft2 times the derivative of its
   input.
 - Limiting: each stage passes a (1 + x) vov tanh(vin/((1 + x) vov)), since
   the pair steers its whole tail at an input of (1 + x) vov.

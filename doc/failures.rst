@@ -278,8 +278,8 @@ Logistic gain law
 
 Feedthrough at the end of the control range
   With the gain law alone, the model fell 0.79 dB below the transistors at
-  -24 dB (vctl 0.475 V, model bench, tt), where stage 2's gate-drain coupling
-  (-31.8 dB at 100 MHz with its tail off) adds to what the stage passes. The
+  -24 dB (vctl 0.475 V, model bench, tt), where what stage 2 still passes with
+  its tail off (-31.8 dB at 100 MHz) adds to its gain. The
   model carries that path as ft2, from stage 2's gain at vctl 0.7 V, and the
   worst difference at tt fell to 0.18 dB.
 

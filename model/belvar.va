@@ -44,7 +44,7 @@ module belvar_model(in, out, vctl, vset, vdet);
     parameter real fd1 = 20e6 from (0:inf);
     parameter real fd2 = 40e6 from (0:inf);
 
-    // excess ota into the loop capacitor; it balances where vdet = bal0 + bal1 vset
+    // error ota into the loop capacitor; it balances where vdet = bal0 + bal1 vset
     parameter real gm = 100e-6 from (0:inf);
     parameter real imax = 20e-6 from (0:inf);
     parameter real bal0 = 0.0;
@@ -88,7 +88,7 @@ module belvar_model(in, out, vctl, vset, vdet);
         I(sq) <+ V(sq) - vd0 - kd * V(coupled) * V(coupled) + ddt(V(sq)) / (`M_TWO_PI * fd1);
         I(vdet) <+ V(vdet) - V(sq) + ddt(V(vdet)) / (`M_TWO_PI * fd2);
 
-        // excess ota and loop capacitor, with the output swing's rails
+        // error ota and loop capacitor, with the output swing's rails
         excess = V(vdet) - bal0 - bal1 * V(vset);
         iota = imax * tanh(gm * excess / imax);
         rail = gclamp * 0.01 * (ln(1.0 + exp((V(vctl) - vhigh) / 0.01)) - ln(1.0 + exp((vlow - V(vctl)) / 0.01)));
