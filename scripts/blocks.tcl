@@ -32,16 +32,13 @@ rin sn inn 50
 }
 
 # writes and runs one deck in the run folder; a failed run or a log that reports a problem stops the bench
-proc blocks::run {name body {preamble ""}} {
+proc blocks::run {name body} {
     variable root
     variable work
     variable header
     set path [file join $work $name.sp]
     set channel [open $path w]
     puts $channel "* belvar block run: $name"
-    if {$preamble ne ""} {
-        puts $channel $preamble
-    }
     foreach file $header {
         puts $channel ".include $file"
     }
@@ -108,8 +105,8 @@ end
 }
 
 # detector alone from bias_gen, driven through the stage's load resistance: mean output
-# difference and output common mode against differential amplitude, 0.4 us at each level,
-# and its waveform in detector.dat; returns {levels outputs commons}
+# difference and output common mode against differential amplitude, hold seconds at each
+# level, and its waveform in detector.dat; returns {levels outputs commons}
 proc blocks::detector_sweep {levels hold} {
     variable work
     set pwl "0 [lindex $levels 0]"
