@@ -33,6 +33,11 @@ maximum gain.
 Design
 ------
 
+Measured figures in this section come from the CI run of revision cc8ed8b, with
+vga_stage and trim_dac extracted and the other cells schematic, except the
+detector's poles, which the model bench fitted on the same netlists in
+``make model-sweep``.
+
 Signal path
   Each gain stage is a PMOS pair (280 um by 0.13 um a side) with split tails
   joined by Rs (60 ohm, rsil) in parallel with Cs (5.8 pF, MIM), and rsil
@@ -498,8 +503,9 @@ capacitor. A run of the signal path gives the control pole. The bench then
 compares the model's chain gain at 100 MHz with belvar's own signal path
 (spice/vga_core.spice with its loads) at every 25 mV of vctl, from maximum
 gain to the first point at or below -20 dB, which regulates 1 Vpp to
-100 mVpp, and prints the worst difference as gain_err_db. Fitted values from
-``make model-sweep`` follow.
+100 mVpp, and prints the worst difference as gain_err_db. The values below
+were fitted in ``make model-sweep`` (runs/model_sweep.md) from block runs with
+vga_stage and trim_dac extracted and the other cells schematic.
 
 .. list-table::
    :header-rows: 1

@@ -113,6 +113,8 @@ Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/
 
 ![vga_stage](doc/vga_stage_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
+The two pictures are the drawn layouts, from the scripts in layout/ by `make layout-png`.
+
 ## Setup
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, OpenVAF, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, tclsh with tcllib, gnuplot, the SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
