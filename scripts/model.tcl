@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval model {
     variable pi [expr {acos(-1)}]
@@ -41,65 +42,213 @@ proc model::fit_stage_response {frequencies dbs degrees x} {
     return [list [expr {exp($lnfz)}] [expr {exp($lnfo)}]]
 }
 
-# stage gain in dB against vctl: the tail share s = 1/(1 + exp((v - v0)/vs)) sets
-# x = xa + xb s^alpha, and gain = k x/(1 + x)
-proc model::stage_gain {v k xa xb v0 vs alpha} {
-    set x [expr {$xa + $xb * (1.0 / (1.0 + exp(($v - $v0) / $vs))) ** $alpha}]
-    return [expr {20.0 * log10($k * $x / (1.0 + $x))}]
+# tail share of a stage against its tail gates
+proc model::share {v v0 vs} {
+    return [expr {1.0 / (1.0 + exp(($v - $v0) / $vs))}]
 }
 
-# xa, xb, v0, vs and alpha of a stage's gain law, with k set at maximum gain; points below
-# floor_db are left out, since the input's coupling past the stage carries them
-proc model::fit_stage_law {vctls dbs k floor_db} {
-    if {[llength $vctls] != [llength $dbs]} {
-        error "a gain law needs as many gains as vctl points"
+# x = gm Rs/2 of a stage against vctl: xa + xb s^alpha
+proc model::stage_x {v xa xb v0 vs alpha} {
+    return [expr {$xa + $xb * [model::share $v $v0 $vs] ** $alpha}]
+}
+
+# r and k of a stage from its swings at two input steps: the source nodes follow the input by
+# r = x/(1 + x), and the output follows the source nodes by k = 2 RL/Rs, since one current
+# runs through both; returns {ratios ks}
+proc model::stage_swings {plus minus} {
+    lassign $plus inputs_plus sources_plus outputs_plus
+    lassign $minus inputs_minus sources_minus outputs_minus
+    set count [llength $inputs_plus]
+    if {$count == 0} {
+        error "stage swings need one point or more"
+    }
+    foreach list [list $sources_plus $outputs_plus $inputs_minus $sources_minus $outputs_minus] {
+        if {[llength $list] != $count} {
+            error "stage swings need equal lists"
+        }
+    }
+    set ratios {}
+    set ks {}
+    foreach i1 $inputs_plus i0 $inputs_minus s1 $sources_plus s0 $sources_minus o1 $outputs_plus o0 $outputs_minus {
+        foreach value [list $i1 $i0 $s1 $s0 $o1 $o0] {
+            if {![string is double -strict $value] || $value != $value} {
+                error "stage swing '$value' is not a number"
+            }
+        }
+        set input [expr {$i1 - $i0}]
+        set source [expr {$s1 - $s0}]
+        if {$input == 0 || $source == 0} {
+            error "a stage swing of zero at the input or the source nodes"
+        }
+        set ratio [expr {$source / $input}]
+        if {$ratio >= 1} {
+            error "the source nodes swing [format %.4g $ratio] times the input"
+        }
+        lappend ratios $ratio
+        lappend ks [expr {($o1 - $o0) / $source}]
+    }
+    return [list $ratios $ks]
+}
+
+# whether a source-node ratio is above the floor in dB, below which what little the tail still
+# passes is lost in the feedthrough
+proc model::above_floor {ratio floor_db} {
+    return [expr {$ratio > 0 && 20.0 * log10($ratio) >= $floor_db}]
+}
+
+# xa, xb, v0, vs and alpha of a stage's x against vctl, fitted to its source-node ratio
+# r = x/(1 + x) in dB over the points above the floor
+proc model::fit_share_law {vctls ratios floor_db} {
+    if {[llength $vctls] != [llength $ratios]} {
+        error "a share law needs as many ratios as vctl points"
     }
     set used_v {}
-    set used_db {}
-    foreach v $vctls db $dbs {
-        if {![string is double -strict $v] || ![string is double -strict $db] || $v != $v || $db != $db} {
-            error "gain law point '$v $db' is not a number"
+    set used_x {}
+    foreach v $vctls ratio $ratios {
+        if {![string is double -strict $v] || ![string is double -strict $ratio] || $v != $v || $ratio != $ratio} {
+            error "share law point '$v $ratio' is not a number"
         }
-        if {$db >= $floor_db} {
+        if {$ratio >= 1} {
+            error "a source-node ratio of [format %.4g $ratio] at vctl $v"
+        }
+        if {[model::above_floor $ratio $floor_db]} {
             lappend used_v $v
-            lappend used_db $db
+            lappend used_x [expr {$ratio / (1.0 - $ratio)}]
         }
     }
     if {[llength $used_v] < 6} {
-        error "a gain law needs six or more points above $floor_db dB"
+        error "a share law needs six or more points above $floor_db dB"
     }
 
-    # start from the gain's x at both ends and its midpoint
-    set xs {}
-    foreach db $used_db {
-        set gain [expr {10 ** ($db / 20.0)}]
-        if {$gain >= $k} {
-            error "stage gain [format %.2f $db] dB is above its limit k = [format %.2f $k]"
-        }
-        lappend xs [expr {$gain / ($k - $gain)}]
-    }
-    set xa [expr {max([lindex $xs end], 1e-6)}]
-    set xb [expr {max([lindex $xs 0] - $xa, 1e-6)}]
+    # start from x at both ends and the vctl where it is halfway
+    set xa [expr {max([lindex $used_x end], 1e-6)}]
+    set xb [expr {max([lindex $used_x 0] - $xa, 1e-6)}]
     set v0 [lindex $used_v end]
-    foreach v $used_v x $xs {
+    foreach v $used_v x $used_x {
         if {$x < $xa + $xb / 2.0} {
             set v0 $v
             break
         }
     }
-    set cost [list apply {{vs dbs k point} {
+    set cost [list apply {{vs xs point} {
         lassign $point lnxa lnxb v0 lnvs lnalpha
         set sum 0.0
-        foreach v $vs db $dbs {
-            set sum [expr {$sum + ([model::stage_gain $v $k [expr {exp($lnxa)}] [expr {exp($lnxb)}] $v0 \
-                [expr {exp($lnvs)}] [expr {exp($lnalpha)}]] - $db) ** 2}]
+        foreach v $vs x $xs {
+            set model [model::stage_x $v [expr {exp($lnxa)}] [expr {exp($lnxb)}] $v0 [expr {exp($lnvs)}] [expr {exp($lnalpha)}]]
+            set sum [expr {$sum + (20.0 * log10($model * (1.0 + $x) / ((1.0 + $model) * $x))) ** 2}]
         }
         return $sum
-    }} $used_v $used_db $k]
+    }} $used_v $used_x]
     set start [list [expr {log($xa)}] [expr {log($xb)}] $v0 [expr {log(0.03)}] 0.0]
     set point [fit::minimum $cost $start {0.5 0.3 0.02 0.3 0.2}]
     lassign $point lnxa lnxb v0 lnvs lnalpha
     return [list [expr {exp($lnxa)}] [expr {exp($lnxb)}] $v0 [expr {exp($lnvs)}] [expr {exp($lnalpha)}]]
+}
+
+# the values with the tail on and off of a quantity that runs linearly with a tail's share
+# (or a power of it), by least squares: {on off}
+proc model::fit_ends {shares values} {
+    if {[llength $shares] != [llength $values] || [llength $shares] < 3} {
+        error "a law in the tail share needs three or more pairs"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+            error "'$value' is not a positive number"
+        }
+    }
+    lassign [fit::line $shares $values] slope off
+    return [list [expr {$off + $slope}] $off]
+}
+
+# share of its tail that a square-law pair steers at y = v/vq, all of it from y = sqrt(2)
+proc model::steer {y} {
+    set clipped [expr {min(max($y, -sqrt(2.0)), sqrt(2.0))}]
+    return [expr {$clipped * sqrt(1.0 - $clipped * $clipped / 4.0)}]
+}
+
+# tied-gate squarer: k vq^2 times the shares that its lower pair and its quad steer
+proc model::square {v k vq} {
+    return [expr {$k * $vq * $vq * [model::steer [expr {$v / $vq}]] ** 2}]
+}
+
+# mean of the square law over a carrier of the given peak, with the lower pair's signal scaled by
+# gain and delayed by phase (radians) against the quad's
+proc model::square_mean {peak k vq {gain 1.0} {phase 0.0}} {
+    variable pi
+    set count 64
+    set sum 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set angle [expr {2.0 * $pi * ($i + 0.5) / $count}]
+        set lower [model::steer [expr {$gain * $peak * sin($angle - $phase) / $vq}]]
+        set quad [model::steer [expr {$peak * sin($angle) / $vq}]]
+        set sum [expr {$sum + $k * $vq * $vq * $lower * $quad}]
+    }
+    return [expr {$sum / $count}]
+}
+
+# k and vq of a square law from outputs counted from zero input, against a dc input or a
+# carrier's peak (form dc or carrier, the latter with the lower pair's gain and phase); fitted in
+# relative error, so that small outputs count
+proc model::fit_square {inputs outputs form {gain 1.0} {phase 0.0}} {
+    if {$form ni {dc carrier}} {
+        error "a square law is fitted against dc or carrier, not '$form'"
+    }
+    if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 3} {
+        error "a square law needs three or more input output pairs"
+    }
+    foreach u $inputs y $outputs {
+        if {![string is double -strict $u] || ![string is double -strict $y] || $u != $u || $y != $y} {
+            error "square law point '$u $y' is not a number"
+        }
+        if {$u <= 0 || $y <= 0} {
+            error "square law point '$u $y' is not above zero"
+        }
+    }
+    set k [expr {[lindex $outputs 0] / [lindex $inputs 0] ** 2 * ($form eq "carrier" ? 2.0 : 1.0)}]
+    set cost [list apply {{inputs outputs form gain phase point} {
+        lassign $point lnk lnvq
+        set k [expr {exp($lnk)}]
+        set vq [expr {exp($lnvq)}]
+        set sum 0.0
+        foreach u $inputs y $outputs {
+            if {$form eq "carrier"} {
+                set model [model::square_mean $u $k $vq $gain $phase]
+            } else {
+                set model [model::square $u $k $vq]
+            }
+            if {$model <= 0} {
+                return 1e6
+            }
+            set sum [expr {$sum + log($model / $y) ** 2}]
+        }
+        return $sum
+    }} $inputs $outputs $form $gain $phase]
+    set start [list [expr {log($k)}] [expr {log(4.0 * [lindex $inputs end])}]]
+    lassign [fit::minimum $cost $start {0.1 0.5}] lnk lnvq
+    return [list [expr {exp($lnk)}] [expr {exp($lnvq)}]]
+}
+
+# frequency at which a response's phase has fallen 45 degrees from its first point, taken well
+# below it: the pole of a low-pass or the corner of a high-pass
+proc model::phase_corner {frequencies degrees} {
+    if {[llength $frequencies] < 2 || [llength $degrees] != [llength $frequencies]} {
+        error "a phase corner needs two or more points of phase"
+    }
+    set start [lindex $degrees 0]
+    set previous ""
+    foreach f $frequencies d $degrees {
+        if {![string is double -strict $f] || ![string is double -strict $d] || $f <= 0} {
+            error "phase point '$f $d' is not a frequency and a number"
+        }
+        set d [expr {$d - $start}]
+        if {$previous ne "" && $d <= -45.0} {
+            lassign $previous f0 d0
+            set fraction [expr {(-45.0 - $d0) / ($d - $d0)}]
+            return [expr {exp(log($f0) + $fraction * (log($f) - log($f0)))}]
+        }
+        set previous [list $f $d]
+    }
+    error "the phase never falls 45 degrees"
 }
 
 # linear input range of a limiting stage: output = a l tanh(input/l), a from the first points
@@ -170,11 +319,6 @@ proc model::corner {frequencies magnitudes} {
     error "the response never falls 3 dB"
 }
 
-# high-pass corner: where a response has risen to within 3 dB of its last point
-proc model::highpass_corner {frequencies magnitudes} {
-    return [model::corner [lreverse $frequencies] [lreverse $magnitudes]]
-}
-
 # transconductance and saturated current of the ota from its output current against the
 # detector difference: {balance gm imax}
 proc model::ota {differences currents} {
@@ -198,6 +342,91 @@ proc model::ota {differences currents} {
         set previous [list $d $i]
     }
     error "the ota's output current never crosses zero"
+}
+
+# mean peak-to-peak level over the last span of each tone run, the envelope taken over windows of
+# one carrier period: a list of {amp level}
+proc model::tone_levels {times values amps period span} {
+    if {[llength $values] != [llength $times] || [llength $amps] != [llength $times]} {
+        error "tone levels need equal lists of times, values and amplitudes"
+    }
+    set pieces [measure::segments $times $amps]
+    if {[llength $pieces] == 0} {
+        error "the run holds no tone"
+    }
+    set envelope [measure::envelope $times $values $period]
+    set result {}
+    foreach piece $pieces {
+        lassign $piece amp from to
+        if {$to - $from < $span} {
+            error "the tone of $amp lasts [format %.3g [expr {$to - $from}]] s, less than $span s"
+        }
+        lappend result [list $amp [measure::level $envelope [expr {$to - $span}] $to]]
+    }
+    return $result
+}
+
+# level that the loop holds: the ota's mean output current over the last span of each tone run,
+# interpolated to zero in the square of the level, since the current is close to linear in the
+# detector's output
+proc model::balance_level {times pins amps currents period span} {
+    if {[llength $currents] != [llength $times]} {
+        error "the balance needs as many currents as times"
+    }
+    set levels [model::tone_levels $times $pins $amps $period $span]
+    if {[llength $levels] < 2} {
+        error "the balance needs two tone levels or more"
+    }
+    set squares {}
+    set means {}
+    foreach piece [measure::segments $times $amps] entry $levels {
+        lassign $piece amp from to
+        set window {}
+        foreach t $times i $currents {
+            if {$t >= $to - $span && $t <= $to} {
+                if {![string is double -strict $i] || $i != $i} {
+                    error "ota current '$i' is not a number"
+                }
+                lappend window $t $i
+            }
+        }
+        lappend squares [expr {[lindex $entry 1] ** 2}]
+        lappend means [measure::time_mean $window]
+    }
+    if {[lindex $means 0] >= 0 || [lindex $means end] <= 0} {
+        error "the ota current does not rise through zero between the tone levels"
+    }
+    return [expr {sqrt([measure::zero_crossing $squares $means])}]
+}
+
+# the balance level from a table of time, pins, amp and current, as the level bench writes it
+proc model::balance_table {path period span} {
+    set table [measure::read_table $path]
+    return [model::balance_level [measure::column $table time] [measure::column $table pins] \
+        [measure::column $table amp] [measure::column $table current] $period $span]
+}
+
+# the level furthest from a reference, as {dB index}
+proc model::worst_db {levels reference} {
+    if {![string is double -strict $reference] || $reference <= 0} {
+        error "reference level '$reference' is not a positive number"
+    }
+    if {[llength $levels] == 0} {
+        error "no levels to compare"
+    }
+    set worst ""
+    set index 0
+    foreach level $levels {
+        if {![string is double -strict $level] || $level != $level || $level <= 0} {
+            error "level '$level' is not a positive number"
+        }
+        set db [expr {abs(20.0 * log10($level / $reference))}]
+        if {$worst eq "" || $db > [lindex $worst 0]} {
+            set worst [list $db $index]
+        }
+        incr index
+    }
+    return $worst
 }
 
 # .model card of the verilog-a model

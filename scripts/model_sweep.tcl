@@ -99,4 +99,5 @@ foreach corner $corners {
     }
     close $channel
 }
-exec gnuplot -e "folder='$work'; output='$plot'" [file join [file dirname [info script]] model_sweep_plot.gp]
+set run [string map [list $home/ ""] $runs]
+exec gnuplot -e "folder='$work'; output='$plot'; run='$run'" [file join [file dirname [info script]] model_sweep_plot.gp]

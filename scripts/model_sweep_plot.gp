@@ -1,7 +1,7 @@
-set terminal pngcairo size 640,600 font ",10"
+set terminal pngcairo size 640,620 font ",10"
 set termoption noenhanced
 set output output
-set multiplot layout 2,1
+set multiplot layout 2,1 title sprintf("Verilog-A model at each corner's card from %s", run)
 set logscale x
 set grid
 set key bottom right
