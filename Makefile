@@ -20,7 +20,7 @@ LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
 .PHONY: all netlists layout pex layout-png cosim model system test signoff clean records datasheet-plots
-.PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac model-sweep
+.PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac model-sweep level-samples
 .DELETE_ON_ERROR:
 
 all: netlists layout pex cosim model system
@@ -122,7 +122,7 @@ define record
 	@test "$$(cat build/runs/$(1).status)" = 0
 endef
 
-records: comparator-300 trim-agc-point dac-range11 crossed model-sweep
+records: comparator-300 trim-agc-point dac-range11 crossed model-sweep level-samples
 
 comparator-300: netlists
 	$(call record,comparator_300,signoff/belvar.toml comparator --corner tt --samples 300,Comparator offset with 300 samples at tt,$@)
@@ -133,6 +133,15 @@ trim-agc-point: netlists layout pex cosim
 dac-range11: netlists layout pex cosim
 	$(call record,dac_range11_ac,signoff/belvar.toml ac --corner ss_cold --at range1=1 --at range0=1 --at code=0$(comma)63,Signal path at range 11 and both code ends at ss_cold,$@)
 	$(call record,dac_range11_trim,signoff/belvar.toml trim --corner ss_cold --at range1=1 --at range0=1,Calibration at range 11 at ss_cold,$@)
+
+# the whole circuit on the level bench's mismatch samples, and the two levels side by side
+level-samples: netlists layout pex cosim
+	$(call record,level_system,signoff/belvar.toml system --corner tt$(comma)ss_cold --samples 12,Whole circuit on 12 mismatch samples at tt and ss_cold,$@)
+	$(call record,level_block,signoff/belvar.toml level --corner tt$(comma)ss_cold --samples 12,Level bench on the same 12 samples at tt and ss_cold,$@)
+	tclsh scripts/level_compare.tcl build/runs/level_system build/runs/level_block > build/runs/level_compare.md
+	{ echo; echo "## Whole circuit against the level bench"; echo; \
+	  echo "Written by \`tclsh scripts/level_compare.tcl\` from the two runs above: each sample's detector code and regulated level at vset 0.25 V."; \
+	  echo; cat build/runs/level_compare.md; } >> runs/level_system.md
 
 # the model bench at the four corners, then the model's full dynamic range at each corner's parameters
 model-sweep: netlists layout pex model

@@ -21,8 +21,8 @@ vr1 r1 0 {vddd*range1}
 vr0 r0 0 {vddd*range0}
 vhi hi 0 {vddd}
 vlo lo 0 0
-xdut vdd 0 vddd inp inn outp outn vset vcm en r1 r0 c5 c4 c3 c2 c1 c0
-+ lo hi lo lo cmp belvar_analog
+xdut vdd 0 vddd inp inn outp outn vset vcm en r1 r0 c5 c4 c3 c2 c1 c0 hi lo lo lo lo lo
++ lo hi lo lo lo lo lo cmp belvar_analog
 
 * mixer: 50 ohm a side; its common mode follows vcm within 30 mV
 vip sp 0 dc 0.33 ac 0.5
@@ -60,8 +60,11 @@ foreach shift -0.03 0.03
   set wr_vecnames
   wrdata response_{$shift}.dat g
   meas ac g100 find g at=100meg
-  let g3 = g100 - 3
+  * the passband is the largest gain of the sweep, the flat low-frequency gain unless the response peaks
+  meas ac gpass max g
+  let g3 = gpass - 3
   meas ac bw when g=g3 fall=1
+  echo "at input common mode vcm $shift V: passband $&gpass dB, 100 MHz $&g100 dB, -3 dB at $&bw Hz"
   if g100 < $worst_gain
     set worst_gain = $&g100
   end

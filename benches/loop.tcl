@@ -14,7 +14,7 @@ for {set step 0} {$step <= 60} {incr step} {
 lassign [blocks::chain_gain gainlaw $blocks::path_circuit $sweep $carrier] law_vctl law_gain
 
 # detector: mean output difference against output amplitude, and its output pole
-set levels {0.04 0.06 0.08 0.1 0.12 0.14 0.16 0.2}
+set levels {0.0 0.04 0.06 0.08 0.1 0.12 0.14 0.16 0.2}
 set hold 0.4e-6
 lassign [blocks::detector_sweep $levels $hold] det_level det_out det_cm
 # first-order equivalent of the detector's envelope response, from the step from 100 to 120 mVpp
@@ -34,11 +34,19 @@ proc detector_amplitude {target} {
     return [measure::interpolate $det_out $det_level $target]
 }
 
+# calibration trims the detector so that with no tone it balances the ota against the zeroed replica,
+# with the ota's output held at 0.9 vcm, the middle of the regulated vctl; the sweep ran at the
+# untrimmed code, so its curve is moved by the difference
+set trim [expr {[blocks::ota_balance 0.25 $detector_cm 1 0.9*v(vcm)] - [lindex $det_out 0]}]
+puts [format "detector trim %.2f mV" [expr {$trim * 1e3}]]
+
 set points {}
+set levels_at {}
 foreach vset $setpoints {
     # the balance hardly depends on vctl, so it is found once at mid control
-    set balance [blocks::ota_balance $vset $detector_cm]
+    set balance [expr {[blocks::ota_balance $vset $detector_cm 0 0.9*v(vcm)] - $trim}]
     set output [detector_amplitude $balance]
+    lappend levels_at $vset $output
     foreach input $amplitudes {
         set gain [expr {20.0 * log10($output / $input)}]
         set ascending_gain [lreverse $law_gain]
@@ -113,6 +121,13 @@ wrdata control_$index.dat mag phase
         [expr {$crossover / 1e6}] $margin]
     lappend results "vset $vset input $input" [list $margin $crossover]
 }
+
+# the replica makes the level proportional to vset
+lassign $levels_at low_vset low_level high_vset high_level
+set law_db [expr {20.0 * log10(($high_level / $low_level) / ($high_vset / $low_vset))}]
+puts [format "level %.1f mVpp at vset %.2f V and %.1f mVpp at %.2f V" \
+    [expr {$low_level * 1e3}] $low_vset [expr {$high_level * 1e3}] $high_vset]
+puts [format "vset_law_db = %.4f" $law_db]
 
 set margins {}
 set crossovers {}

@@ -10,8 +10,8 @@ vset vset 0 0.25
 vhi hi 0 {vddd}
 vlo lo 0 0
 vc0 c0 0 0
-xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi hi c0 c0 c0 c0 c0
-+ lo hi lo lo cmp belvar_analog
+xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi hi c0 c0 c0 c0 c0 hi lo lo lo lo lo
++ lo hi lo lo lo lo lo cmp belvar_analog
 
 * mixer at vcm, 50 ohm a side; the source resistors are made noiseless so the figure is the amplifier's own
 vd d 0 dc 0 ac 1

@@ -24,9 +24,12 @@ vcb0 cb0 0 {vddd}
 * the signal path with its bias and loads; vctl is set by the bench in place of the loop
 xbias vdd 0 en ictl idet iota idac bias_gen
 xcore vdd 0 inp inn outp outn vctl ictl idac hi lo c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vcm vga_core
-xdet vdd 0 outp outn vdp vdn idet detector
+vset vset 0 0.25
+xrep vdd 0 vset lo idet cl cq vrp vrn replica
+xsq vdd 0 outp outn qp qn cl cq idet squarer
+xdl vdd 0 qp qn vdp vdn idet lo hi hi lo lo lo lo lo lo hi hi hi hi hi det_load
 rota iota 0 50k
-xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo hi cal_switch
+xsw 0 inp inn vctl vctl outp outn cmp_p cmp_n lo lo lo hi lo lo lo cal_switch
 xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
 vctl vctl 0 0
 cop outp 0 50f
@@ -53,16 +56,78 @@ op
 let high = v(vddd)
 set high = $&high
 
-* trim search at maximum gain: a set bit raises the output, so a positive output clears it
-foreach bit 5 4 3 2 1 0
-  alter vc$bit dc = $high
-  alter vcb$bit dc = 0
+* trim search at maximum gain: the dac is monotonic, so sar_cal ends on the largest code whose output is
+* not positive. Two codes give the dac's step and a first guess, and a walk over neighbours settles it
+foreach trial 32 33
+  foreach bit 5 4 3 2 1 0
+    let level = floor($trial/2^$bit) - 2*floor($trial/2^($bit+1))
+    let set_level = $high*level
+    let clear_level = $high*(1 - level)
+    alter vc$bit dc = $&set_level
+    alter vcb$bit dc = $&clear_level
+  end
+  op
+  let out = v(outp) - v(outn)
+  set out_$trial = $&out
+end
+let guess = max(min(floor(32 - $out_32/($out_33 - $out_32)), 63), 0)
+set code = $&guess
+set settled = 0
+set walk = 0
+while $settled = 0
+  set trial = $code
+  foreach bit 5 4 3 2 1 0
+    let level = floor($trial/2^$bit) - 2*floor($trial/2^($bit+1))
+    let set_level = $high*level
+    let clear_level = $high*(1 - level)
+    alter vc$bit dc = $&set_level
+    alter vcb$bit dc = $&clear_level
+  end
   op
   let out = v(outp) - v(outn)
   if out > 0
-    alter vc$bit dc = 0
-    alter vcb$bit dc = $high
+    if $code = 0
+      set settled = 1
+    else
+      let lower = $code - 1
+      set code = $&lower
+    end
+  else
+    if $code = 63
+      set settled = 1
+    else
+      let upper = $code + 1
+      set trial = $&upper
+      foreach bit 5 4 3 2 1 0
+        let level = floor($trial/2^$bit) - 2*floor($trial/2^($bit+1))
+        let set_level = $high*level
+        let clear_level = $high*(1 - level)
+        alter vc$bit dc = $&set_level
+        alter vcb$bit dc = $&clear_level
+      end
+      op
+      let above = v(outp) - v(outn)
+      if above > 0
+        set settled = 1
+      else
+        set code = $trial
+      end
+    end
   end
+  let walked = $walk + 1
+  set walk = $&walked
+  if $walk > 8
+    echo "the trim search did not settle"
+    quit 1
+  end
+end
+set trial = $code
+foreach bit 5 4 3 2 1 0
+  let level = floor($trial/2^$bit) - 2*floor($trial/2^($bit+1))
+  let set_level = $high*level
+  let clear_level = $high*(1 - level)
+  alter vc$bit dc = $&set_level
+  alter vcb$bit dc = $&clear_level
 end
 
 * control voltage of the 100 mVpp point, where the chain gain at 200 MHz is 0 dB

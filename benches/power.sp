@@ -3,7 +3,7 @@
 .include spice/belvar_analog.spice
 .include spice/belvar.spice
 
-.param fclk=50meg t_en=0.1u t_stop=2.2u
+.param fclk=50meg t_en=0.1u t_stop=2.8u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -15,7 +15,7 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
 vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 
-xdut vdd 0 vddd inp inn outp outn vcm vset en clk lo hi done belvar
+xdut vdd 0 vddd inp inn outp outn vcm vset en clk lo hi done overrange belvar
 
 bip sp 0 v = v(vcm)
 bin sn 0 v = v(vcm)
@@ -35,12 +35,12 @@ con outn 0 50f
 run
 let half = v(vddd)[0]/2
 meas tran t_done when v(done)=$&half rise=1
-if t_done > 1.9u
+if t_done > 2.5u
   echo "calibration had not finished before the power window"
   quit 1
 end
-meas tran idd avg i(vsup) from=2.0u to=2.2u
-meas tran iddd avg i(vsupd) from=2.0u to=2.2u
+meas tran idd avg i(vsup) from=2.6u to=2.8u
+meas tran iddd avg i(vsupd) from=2.6u to=2.8u
 let power_mw = -(idd*v(vdd)[0] + iddd*v(vddd)[0])*1e3
 echo "power_mw = $&power_mw"
 .endc

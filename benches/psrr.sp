@@ -18,8 +18,8 @@ vc1 c1 0 0
 vc0 c0 0 0
 
 * loop clamped at maximum gain, comparator off, input short open as after calibration
-xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c4 c3 c2 c1 c0
-+ lo hi lo lo cmp belvar_analog
+xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi c5 c4 c3 c2 c1 c0 hi lo lo lo lo lo
++ lo hi lo lo lo lo lo cmp belvar_analog
 
 * mixer at vcm + shift, 50 ohm a side
 vshift shift 0 dc 0
@@ -37,29 +37,79 @@ con outn 0 50f
 .options noopiter
 
 .control
+op
+let high = v(vddd)
+set high = $&high
+
+* the trim search: the dac is monotonic, so sar_cal ends on the largest code whose output is not positive.
+* Two codes give the dac's step and a first guess, and a walk over neighbours settles it; the second
+* common mode starts from the first one's code
 set worst = -1000
+set code = 32
+set first = 1
 foreach shift -0.03 0.03
   alter vshift dc = $shift
-  op
-  let high = v(vddd)
-  set high = $&high
-  foreach bit vc5 vc4 vc3 vc2 vc1 vc0
-    alter $bit dc = 0
+  if $first = 1
+    foreach trial 32 33
+      foreach bit 5 4 3 2 1 0
+        let level = $high*(floor($trial/2^$bit) - 2*floor($trial/2^($bit+1)))
+        alter vc$bit dc = $&level
+      end
+      op
+      let out = v(outp) - v(outn)
+      set out_$trial = $&out
+    end
+    let guess = max(min(floor(32 - $out_32/($out_33 - $out_32)), 63), 0)
+    set code = $&guess
+    set first = 0
   end
-
-  * trim search: a set bit raises the output, so a positive output clears it
-  foreach bit vc5 vc4 vc3 vc2 vc1 vc0
-    alter $bit dc = $high
+  set settled = 0
+  set walk = 0
+  while $settled = 0
+    foreach bit 5 4 3 2 1 0
+      let level = $high*(floor($code/2^$bit) - 2*floor($code/2^($bit+1)))
+      alter vc$bit dc = $&level
+    end
     op
     let out = v(outp) - v(outn)
     if out > 0
-      alter $bit dc = 0
+      if $code = 0
+        set settled = 1
+      else
+        let lower = $code - 1
+        set code = $&lower
+      end
+    else
+      if $code = 63
+        set settled = 1
+      else
+        let upper = $code + 1
+        set upper = $&upper
+        foreach bit 5 4 3 2 1 0
+          let level = $high*(floor($upper/2^$bit) - 2*floor($upper/2^($bit+1)))
+          alter vc$bit dc = $&level
+        end
+        op
+        let above = v(outp) - v(outn)
+        if above > 0
+          set settled = 1
+        else
+          set code = $upper
+        end
+      end
+    end
+    let walked = $walk + 1
+    set walk = $&walked
+    if $walk > 8
+      echo "the trim search did not settle"
+      quit 1
     end
   end
-  op
-  let code = 32*(v(c5) gt 0.5) + 16*(v(c4) gt 0.5) + 8*(v(c3) gt 0.5) + 4*(v(c2) gt 0.5) + 2*(v(c1) gt 0.5) + (v(c0) gt 0.5)
-  let out = v(outp) - v(outn)
-  echo "at input common mode vcm $shift V: code $&code, residual output $&out V"
+  foreach bit 5 4 3 2 1 0
+    let level = $high*(floor($code/2^$bit) - 2*floor($code/2^($bit+1)))
+    alter vc$bit dc = $&level
+  end
+  echo "at input common mode vcm $shift V: code $code after $walk steps"
   ac dec 20 1k 50meg
   let ratio = db(v(outp) - v(outn))
   meas ac peak max ratio

@@ -12,8 +12,8 @@ vlo lo 0 0
 vshort short 0 {vddd}
 
 * as during calibration: code 100000, range 01, short on, loop clamped at maximum gain, comparator connected
-xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi hi lo lo lo lo lo
-+ short hi hi lo cmp belvar_analog
+xdut vdd 0 vddd inp inn outp outn vset vcm en lo hi hi lo lo lo lo lo hi lo lo lo lo lo
++ short hi hi hi lo lo lo cmp belvar_analog
 
 * mixer at vcm with a differential dc offset, 50 ohm a side
 bip spb 0 v = v(vcm)

@@ -11,10 +11,12 @@ vmd idet det 0
 vmo iota ota 0
 xcore vdd 0 vcm vcm outp outn vctl ctl idac vddd 0
 + vddd 0 0 0 0 0 0 vddd vddd vddd vddd vddd vcm vga_core
-xdet vdd 0 outp outn vdp vdn det detector
-xota vdd 0 vdp vdn vset vctl ota error_ota
+xrep vdd 0 vset vddd det cl cq vrp vrn replica
+xsq vdd 0 outp outn qp qn cl cq det squarer
+xdl vdd 0 qp qn vdp vdn det vddd 0 vddd 0 0 0 0 0 0 vddd vddd vddd vddd vddd det_load
+xota vdd 0 vdp vdn vrp vrn ota_out vctl ota vddd 0 error_ota
 vset vset 0 0.25
-xsw 0 vcm vcm vctl outp outn cmp_p cmp_n 0 vddd 0 vddd cal_switch
+xsw 0 vcm vcm vctl ota_out outp outn cmp_p cmp_n 0 vddd 0 vddd 0 0 0 cal_switch
 .ends powered
 
 * copy a: 1 us supply ramp, en rises at 2 us

@@ -3,7 +3,7 @@
 .include spice/belvar_analog.spice
 .include spice/belvar.spice
 
-.param fclk=50meg fsig=200meg t_en=0.1u t_tone=2u t_step=4.2u t_last=5.5u t_stop=6.6u
+.param fclk=50meg fsig=200meg t_en=0.1u t_tone=2.6u t_step=4.8u t_last=6.1u t_stop=7.2u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -16,7 +16,7 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
 vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 
-xdut vdd 0 vddd inp inn outp outn vcm vset en clk lo hi done belvar
+xdut vdd 0 vddd inp inn outp outn vcm vset en clk lo hi done overrange belvar
 
 * mixer: 50 ohm a side, common mode following vcm, tone steps between the three levels
 bamp amp 0 v = pwl(time, 0, 0, {t_tone}, 0, {t_tone+1n}, 0.02, {t_step}, 0.02, {t_step+1n}, 0.1, {t_last}, 0.1, {t_last+1n}, 0.045, {t_stop}, 0.045)
@@ -27,7 +27,8 @@ rin sn inn 50
 cop outp 0 50f
 con outn 0 50f
 
-.save v(vddd) v(outp) v(outn) v(amp) v(xdut.xana.vctl) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.save v(vddd) v(outp) v(outn) v(amp) v(xdut.xana.vctl) v(done) v(overrange) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.save v(xdut.dcode5) v(xdut.dcode4) v(xdut.dcode3) v(xdut.dcode2) v(xdut.dcode1) v(xdut.dcode0)
 * the default relative tolerance: at 1e-4 the 200 MHz tone took about twice as many steps
 .options reltol=1e-3
 .tran 5n {t_stop}
@@ -50,5 +51,10 @@ wrdata system.dat vout vcmo amp vctl
 let code = 32*(v(xdut.code5) gt 0.5) + 16*(v(xdut.code4) gt 0.5) + 8*(v(xdut.code3) gt 0.5) + 4*(v(xdut.code2) gt 0.5) + 2*(v(xdut.code1) gt 0.5) + (v(xdut.code0) gt 0.5)
 let trim_code = code[length(code) - 1]
 echo "trim_code = $&trim_code"
+let dcode = 32*(v(xdut.dcode5) gt 0.5) + 16*(v(xdut.dcode4) gt 0.5) + 8*(v(xdut.dcode3) gt 0.5) + 4*(v(xdut.dcode2) gt 0.5) + 2*(v(xdut.dcode1) gt 0.5) + (v(xdut.dcode0) gt 0.5)
+let det_code = dcode[length(dcode) - 1]
+echo "det_code = $&det_code"
+let flag = v(overrange)[length(v(overrange)) - 1] gt half
+echo "overrange = $&flag"
 .endc
 .end

@@ -3,7 +3,7 @@
 .include spice/belvar_analog.spice
 .include spice/belvar.spice
 
-.param fclk=50meg t_en=0.1u t_pre=1.2u t_wait_end=1.42u t_plus=1.9u t_minus=2.06u t_stop=2.22u
+.param fclk=50meg t_en=0.1u t_pre=1.2u t_wait_end=1.42u t_plus=2.5u t_minus=2.66u t_stop=2.82u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -18,7 +18,7 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
 vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 
-xdut vdd 0 vddd inp inn outp outn vcm vset en clk r1 r0 done belvar
+xdut vdd 0 vddd inp inn outp outn vcm vset en clk r1 r0 done overrange belvar
 
 * mixer at the top of its common-mode window, vcm + 30 mV, 50 ohm a side
 bstep step 0 v = pwl(time, 0, 0, {t_plus}, 0, {t_plus+1n}, 1m, {t_minus}, 1m, {t_minus+1n}, -1m, {t_stop}, -1m)

@@ -45,6 +45,7 @@ proc main {} {
 
     # one corner loaded at a time, with the flow's extracted parasitics
     set slack {}
+    set sides {}
     dict for {corner lib} $corners {
         set env(TIMING_LIB) [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib $lib]
         set env(TIMING_ODB) [file join $results 6_final.odb]
@@ -53,6 +54,8 @@ proc main {} {
         set log [file join $run timing_$corner.log]
         run_logged $log openroad -exit -no_init -no_splash -threads 2 [file join $flow_dir timing.tcl]
         dict set slack $corner [flowreport::worst_slack $log]
+        lassign [flowreport::slacks $log] setup hold
+        dict set sides $corner [list $setup $hold]
     }
 
     set channel [open [file join $run flow.log] a]
@@ -60,6 +63,11 @@ proc main {} {
     close $channel
 
     puts "violations = $violations"
+    dict for {corner lib} $corners {
+        lassign [dict get $sides $corner] setup hold
+        puts "${corner}_setup_ns = $setup"
+        puts "${corner}_hold_ns = $hold"
+    }
     puts "slack_slow_ns = [dict get $slack slow]"
     puts "slack_fast_ns = [dict get $slack fast]"
 }

@@ -39,10 +39,10 @@ proc flowreport::violations {path} {
     return [expr {$drc + $antenna}]
 }
 
-# the lower of the setup and hold lines that report_worst_slack printed, in ns
-proc flowreport::worst_slack {path} {
+# setup (max) and hold (min) slack as report_worst_slack printed them, in ns: {setup hold}
+proc flowreport::slacks {path} {
     set text [read_text $path]
-    set worst {}
+    set result {}
     foreach side {max min} {
         set lines [regexp -all -inline -line "^worst slack $side .*$" $text]
         if {[llength $lines] != 1} {
@@ -52,7 +52,12 @@ proc flowreport::worst_slack {path} {
         if {![regexp {^worst slack \w+ (-?[0-9]+(\.[0-9]+)?)$} [string trimright $line] -> value]} {
             error "$path: cannot read '$line'"
         }
-        lappend worst $value
+        lappend result $value
     }
-    return [tcl::mathfunc::min {*}$worst]
+    return $result
+}
+
+# the lower of the setup and hold slack
+proc flowreport::worst_slack {path} {
+    return [tcl::mathfunc::min {*}[slacks $path]]
 }

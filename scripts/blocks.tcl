@@ -12,16 +12,18 @@ vsup vdd 0 {vdd}
 ven en 0 {vddd}
 vhi hi 0 {vddd}
 vlo lo 0 0
-xbias vdd 0 en ictl idet iota idac bias_gen
+xbias vdd 0 en ictl pbias iota idac bias_gen
 xcore vdd 0 inp inn outp outn vctl ictl idac hi lo hi lo lo lo lo lo lo hi hi hi hi hi vcm vga_core
 }
 
     # what belvar hangs on the outputs and the mixer's source resistance
     variable loads {
-xdet vdd 0 outp outn vdp vdn idet detector
-xota vdd 0 vdp vdn vset ota_out iota error_ota
+xrep vdd 0 vset lo pbias cl cq vrp vrn replica
+xsq vdd 0 outp outn qp qn cl cq pbias squarer
+xdl vdd 0 qp qn vdp vdn pbias lo hi hi lo lo lo lo lo lo hi hi hi hi hi det_load
+xota vdd 0 vdp vdn vrp vrn ota_out ota_out iota lo hi error_ota
 vset vset 0 0.25
-xsw 0 inp inn ota_out outp outn cmp_p cmp_n lo lo lo hi cal_switch
+xsw 0 inp inn ota_out ota_out outp outn cmp_p cmp_n lo lo lo hi lo lo lo cal_switch
 xcmp vdd 0 lo cmp_p cmp_n cmp_q strongarm
 cop outp 0 50f
 con outn 0 50f
@@ -29,6 +31,20 @@ rip sp inp 50
 rin sn inn 50
 }
     variable path_circuit [string cat $core_circuit $loads]
+
+    # the detector as belvar has it, at code 100000, with the replica's bias; outp and outn are its inputs
+    variable detector_circuit {
+vsup vdd 0 {vdd}
+ven en 0 {vddd}
+vlo lo 0 0
+vhi hi 0 {vddd}
+vset vset 0 0.25
+xbias vdd 0 en ictl pbias iota idac bias_gen
+xrep vdd 0 vset lo pbias cl cq vrp vrn replica
+xsq vdd 0 outp outn qp qn cl cq pbias squarer
+xdl vdd 0 qp qn vdp vdn pbias lo hi hi lo lo lo lo lo lo hi hi hi hi hi det_load
+rnc ictl 0 20k
+}
 }
 
 # writes and runs one deck in the run folder; a failed run or a log that reports a problem stops the bench
@@ -104,9 +120,10 @@ end
     return [list $vctls $gains]
 }
 
-# detector alone from bias_gen, driven through the stage's load resistance: mean output
-# difference and output common mode against differential amplitude, hold seconds at each
-# level, and its waveform in detector.dat; returns {levels outputs commons}
+# detector alone from bias_gen, the signal squarer and its load with the replica's bias, driven
+# through the stage's load resistance: mean output difference and output common mode against
+# differential amplitude, hold seconds at each level, and its waveform in detector.dat; returns
+# {levels outputs commons}
 proc blocks::detector_sweep {levels hold} {
     variable work
     set pwl "0 [lindex $levels 0]"
@@ -124,13 +141,8 @@ proc blocks::detector_sweep {levels hold} {
         set tag [expr {int($level * 1000)}]
         lappend echoes "echo \"det $level \$&det_$tag \$&cm_$tag\""
     }
-    blocks::run detector [string cat {
-vsup vdd 0 {vdd}
-ven en 0 {vddd}
-xbias vdd 0 en ictl idet iota idac bias_gen
-xdet vdd 0 outp outn vdp vdn idet detector
-rnc ictl 0 20k
-bamp amp 0 v = pwl(time, } [join [split $pwl " "] ", "] {)
+    variable detector_circuit
+    blocks::run detector [string cat $detector_circuit {bamp amp 0 v = pwl(time, } [join [split $pwl " "] ", "] {)
 bop sp 0 v = 0.33 + 0.25*v(amp)*sin(6.283185307*200e6*time)
 bon sn 0 v = 0.33 - 0.25*v(amp)*sin(6.283185307*200e6*time)
 rop sp outp 440
@@ -159,35 +171,40 @@ wrdata detector.dat difference
     return [list $levels $outputs $commons]
 }
 
-# the error ota at a set point with vctl held by a large inductor: the detector difference
-# vdiff is swept about the detector's output common mode
-proc blocks::ota_circuit {vset vctl common} {
+# the error ota at a set point against the replica, with vctl held by a large inductor through the
+# closed loop switch at vctl, a value or an expression of node voltages such as 0.9*v(vcm): the
+# detector difference vdiff is swept about the detector's output common mode; zeroed shorts the
+# replica's input as calibration does
+proc blocks::ota_circuit {vset vctl common {zeroed 0}} {
     variable core_circuit
+    set hold [expr {$zeroed ? "hi" : "lo"}]
     return [string cat $core_circuit [subst -nocommands {
-xsw 0 inp inn vctl outp outn cmp_p cmp_n lo lo lo hi cal_switch
+xsw 0 inp inn vctl ota_out outp outn cmp_p cmp_n lo lo lo hi lo lo lo cal_switch
 vip inp 0 0.33
 vin inn 0 0.33
-rnd idet 0 20k
+vset vset 0 $vset
+xrep vdd 0 vset $hold pbias cl cq vrp vrn replica
 vcmd cmd 0 $common
 vdiff d 0 dc 0 ac 1
 edp vdp cmd d 0 0.5
 edn vdn cmd d 0 -0.5
-vset vset 0 $vset
-xota vdd 0 vdp vdn vset vctl iota error_ota
-lhold vctl vh 1e6
-vh vh 0 $vctl
+xota vdd 0 vdp vdn vrp vrn ota_out vctl iota lo hi error_ota
+lhold vctl vm 1e6
+vh vm vheld 0
+bh vheld 0 v = $vctl
 }]]
 }
 
-# detector difference at which the ota's output current is zero
-proc blocks::ota_balance {vset common} {
+# detector difference at which the ota's output current is zero, its output held at vctl
+proc blocks::ota_balance {vset common {zeroed 0} {vctl 0.3}} {
     variable work
-    blocks::run balance_$vset [string cat [blocks::ota_circuit $vset 0.3 $common] {
+    set name [expr {$zeroed ? "balance_zeroed" : "balance_$vset"}]
+    blocks::run $name [string cat [blocks::ota_circuit $vset $vctl $common $zeroed] {
 .control
-dc vdiff -0.02 0.15 0.0005
+dc vdiff -0.03 0.15 0.0005
 meas dc zero_current when i(vh)=0
 echo "balance $&zero_current"
 .endc
 }]
-    return [lindex [measure::tagged $work balance_$vset balance] 0 0]
+    return [lindex [measure::tagged $work $name balance] 0 0]
 }

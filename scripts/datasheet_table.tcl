@@ -15,7 +15,7 @@ proc source_of {figure} {
         model {return "model against extracted and schematic"}
         logic {return "RTL"}
         flow {return "routed layout"}
-        comparator {return "schematic"}
+        comparator - level {return "schematic"}
         default {return "extracted and schematic"}
     }
 }

@@ -284,3 +284,47 @@ proc measure::time_mean {pairs} {
     }
     return [expr {$sum / $span}]
 }
+
+# runs of one tone amplitude as {amp from to}; quiet runs and the short ramps between levels are dropped
+proc measure::segments {times amps} {
+    set runs {}
+    set start [lindex $times 0]
+    set previous [lindex $amps 0]
+    foreach t $times a $amps {
+        if {abs($a - $previous) > 1e-6} {
+            lappend runs [list $previous $start $t]
+            set start $t
+            set previous $a
+        }
+    }
+    lappend runs [list $previous $start [lindex $times end]]
+
+    set result {}
+    foreach run $runs {
+        lassign $run amp from to
+        if {$amp > 0 && $to - $from > 50e-9} {
+            lappend result $run
+        }
+    }
+    return $result
+}
+
+# x at which y crosses zero, by linear interpolation between the two points around the first crossing
+proc measure::zero_crossing {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "zero_crossing needs two equal lists of at least two points"
+    }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set y0 [lindex $ys [expr {$i - 1}]]
+        set y1 [lindex $ys $i]
+        if {$y0 == 0} {
+            return [lindex $xs [expr {$i - 1}]]
+        }
+        if {($y0 < 0) != ($y1 < 0) || $y1 == 0} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set x1 [lindex $xs $i]
+            return [expr {$x0 + ($x1 - $x0) * double($y0) / ($y0 - $y1)}]
+        }
+    }
+    error "no zero crossing between [lindex $xs 0] and [lindex $xs end]"
+}

@@ -1,30 +1,6 @@
 # figures of the system bench from system.dat: time, vout, vcmo and the bench's tone amplitude amp
 source [file join [file dirname [info script]] measure.tcl]
 
-# the tone levels of the bench as runs of one amplitude; the short ramps between them are dropped
-proc segments {times amps} {
-    set runs {}
-    set start [lindex $times 0]
-    set previous [lindex $amps 0]
-    foreach t $times a $amps {
-        if {abs($a - $previous) > 1e-6} {
-            lappend runs [list $previous $start $t]
-            set start $t
-            set previous $a
-        }
-    }
-    lappend runs [list $previous $start [lindex $times end]]
-
-    set result {}
-    foreach run $runs {
-        lassign $run amp from to
-        if {$amp > 0 && $to - $from > 50e-9} {
-            lappend result $run
-        }
-    }
-    return $result
-}
-
 set table [measure::read_table [file join $env(SIGNOFF_DIR) system.dat]]
 set times [measure::column $table time]
 set vout [measure::column $table vout]
@@ -32,7 +8,7 @@ set vcmo [measure::column $table vcmo]
 set amps [measure::column $table amp]
 
 set envelope [measure::envelope $times $vout 5e-9]
-set pieces [segments $times $amps]
+set pieces [measure::segments $times $amps]
 if {[llength $pieces] != 3} {
     error "expected three tone levels, found [llength $pieces]"
 }

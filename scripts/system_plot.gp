@@ -4,7 +4,7 @@ set termoption noenhanced
 set output output
 set multiplot layout 2,1
 set lmargin 10
-set xrange [0:6.6]
+set xrange [0:*]
 set ylabel "outp - outn (mV)"
 unset xlabel
 set format x ""

@@ -60,6 +60,18 @@ test flow-slack-6 {two corners in one log fail} -body {
     flowreport::worst_slack [file join $cases flow_timing_twice.log]
 } -returnCodes error -match glob -result {*has 2 worst slack max lines, expected 1}
 
+test flow-slack-8 {setup and hold come back apart, setup first} -body {
+    flowreport::slacks [file join $cases flow_timing_hold_worse.log]
+} -result {8.7464 0.3466}
+
+test flow-slack-9 {a setup miss comes back as the setup slack} -body {
+    lindex [flowreport::slacks [file join $cases flow_timing_setup_worse.log]] 0
+} -result -0.2150
+
+test flow-slack-10 {a log without the setup line fails} -body {
+    flowreport::slacks [file join $cases flow_timing_no_setup.log]
+} -returnCodes error -match glob -result {*has 0 worst slack max lines, expected 1}
+
 test flow-slack-7 {a missing log fails} -body {
     flowreport::worst_slack [file join $cases no_such_file.log]
 } -returnCodes error -match glob -result {cannot read *}
