@@ -1,5 +1,5 @@
 * belvar level: detector trim by the calibration's search, then the output level that the loop holds at vset 0.25 V
-.param src=0.3 t_first=0.25u t_level=0.15u
+.param src=0.3 t_first=0.2u t_level=0.15u
 .param amp1=0.085 amp2=0.105 amp3=0.13
 
 vsup vdd 0 {vdd}
@@ -7,6 +7,7 @@ vsupd vddd 0 {vddd}
 ven en 0 {vddd}
 vhold hold 0 {vddd}
 vholdb holdb 0 0
+vzero zero 0 {vddd}
 vset vset 0 0.25
 xbias vdd 0 en ictl pbias iota idac bias_gen
 rdac vdd idac 50k
@@ -16,7 +17,7 @@ xctl vdd 0 ictl steer vtail vbleed vcm gain_ctrl
 vsteer steer 0 0.3
 
 * detector, replica and error ota as in belvar; the second stage drives outp and outn through its load
-xrep vdd 0 vset hold pbias cl cq vrp vrn replica
+xrep vdd 0 vset zero pbias cl cq vrp vrn replica
 xsq vdd 0 outp outn qp qn cl cq pbias squarer
 xdl vdd 0 qp qn vdl vdn pbias hold holdb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 det_load
 vres vdl vdp dc 0
@@ -71,11 +72,11 @@ foreach bit 5 4 3 2 1 0
   end
 end
 
-* residual: the detector difference that the ota still sees once hold falls, with no tone and vset at
-* zero so that the replica's input stays at zero, from two operating points
+* residual: the detector difference that the ota still sees once hold has fallen and the half step is in,
+* with no tone and the replica's input still shorted, from two operating points. The replica's own hold
+* pin is apart here so that its input can stay shorted at the common mode of vset 0.25 V
 alter vhold dc = 0
 alter vholdb dc = $high
-alter vset dc = 0
 op
 let code = 32*(v(d5) gt 0.5) + 16*(v(d4) gt 0.5) + 8*(v(d3) gt 0.5) + 4*(v(d2) gt 0.5) + 2*(v(d1) gt 0.5) + (v(d0) gt 0.5)
 set code = $&code
@@ -89,19 +90,24 @@ let residual_mv = -1e-3*$zero_current/(i(vota) - $zero_current)*1e3
 set residual_mv = $&residual_mv
 alter vres dc = 0
 
-* the replica's balance at the low end of the set-point range, and the headroom over the whole range,
-* since the squarers' gate bias moves with vset
+* the replica's balance at the low end of the set-point range, against its shorted input at the same vset,
+* and the headroom over the whole range, since the squarers' gate bias moves with vset
 set lower_mv = 1000
 set tails_mv = 1000
+alter vset dc = 0.15
+op
+let replica_low_zero = v(vrp) - v(vrn)
+set replica_low_zero = $&replica_low_zero
+alter vzero dc = 0
 foreach setpoint 0.15 0.25 0.3
   alter vset dc = $setpoint
   op
   if $setpoint = 0.15
-    let balance_low = (v(vrp) - v(vrn) - $replica_zero)*1e3
+    let balance_low = (v(vrp) - v(vrn) - $replica_low_zero)*1e3
     set balance_low = $&balance_low
   end
   let lower = min(v(xsq.tail) - v(xsq.d1) - @n.xsq.xm1.nsg13_lv_pmos[vdss], v(xsq.tail) - v(xsq.d2) - @n.xsq.xm2.nsg13_lv_pmos[vdss])
-  let lower_replica = min(v(xrep.tailr) - v(xrep.d1r) - @n.xrep.xm1r.nsg13_lv_pmos[vdss], v(xrep.tailr) - v(xrep.d2r) - @n.xrep.xm2r.nsg13_lv_pmos[vdss])
+  let lower_replica = min(min(min(min(min(min(min(v(xrep.tailr0) - v(xrep.d1r0) - @n.xrep.xm1r0.nsg13_lv_pmos[vdss], v(xrep.tailr0) - v(xrep.d2r0) - @n.xrep.xm2r0.nsg13_lv_pmos[vdss]), v(xrep.tailr1) - v(xrep.d1r1) - @n.xrep.xm1r1.nsg13_lv_pmos[vdss]), v(xrep.tailr1) - v(xrep.d2r1) - @n.xrep.xm2r1.nsg13_lv_pmos[vdss]), v(xrep.tailr2) - v(xrep.d1r2) - @n.xrep.xm1r2.nsg13_lv_pmos[vdss]), v(xrep.tailr2) - v(xrep.d2r2) - @n.xrep.xm2r2.nsg13_lv_pmos[vdss]), v(xrep.tailr3) - v(xrep.d1r3) - @n.xrep.xm1r3.nsg13_lv_pmos[vdss]), v(xrep.tailr3) - v(xrep.d2r3) - @n.xrep.xm2r3.nsg13_lv_pmos[vdss])
   let tails = min(v(vdd) - v(xota.sa) - @n.xota.xmta.nsg13_lv_pmos[vdss], v(vdd) - v(xota.sb) - @n.xota.xmtb.nsg13_lv_pmos[vdss])
   echo "at vset $setpoint V, Vsd - Vdsat: signal lower pair $&lower V, replica lower pair $&lower_replica V, ota tails $&tails V"
   let both = min(lower, lower_replica)*1e3
@@ -127,7 +133,7 @@ set wr_vecnames
 wrdata search.dat search_code
 
 * the tone, loop open: the ota's output current at each level
-tran 0.2n 0.7u
+tran 0.2n 0.65u
 let pins = v(outp) - v(outn)
 let amp = v(amp)
 let current = i(vota)

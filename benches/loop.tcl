@@ -15,7 +15,7 @@ lassign [blocks::chain_gain gainlaw $blocks::path_circuit $sweep $carrier] law_v
 
 # detector: mean output difference against output amplitude, and its output pole
 set levels {0.0 0.04 0.06 0.08 0.1 0.12 0.14 0.16 0.2}
-set hold 0.4e-6
+set hold 0.3e-6
 lassign [blocks::detector_sweep $levels $hold] det_level det_out det_cm
 # first-order equivalent of the detector's envelope response, from the step from 100 to 120 mVpp
 set step_index [lsearch $levels 0.12]

@@ -130,10 +130,10 @@ foreach bit 5 4 3 2 1 0
   alter vcb$bit dc = $&clear_level
 end
 
-* control voltage of the 100 mVpp point, where the chain gain at 200 MHz is 0 dB
+* control voltage of the 100 mVpp point, where the chain gain at 200 MHz is 0 dB, to 5 mV
 set low = 0
 set high_control = 0.6
-repeat 9
+repeat 7
   let middle = ($low + $high_control)/2
   set middle = $&middle
   alter vctl dc = $middle

@@ -3,7 +3,7 @@
 .include spice/belvar_analog.spice
 .include spice/belvar.spice
 
-.param fclk=50meg fsig=200meg t_en=0.1u t_tone=2.6u t_step=4.8u t_last=6.1u t_stop=7.2u
+.param fclk=50meg fsig=200meg t_en=0.1u t_tone=2.6u t_step=4.4u t_last=5.4u t_stop=6.4u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}

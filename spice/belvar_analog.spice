@@ -18,25 +18,25 @@ xota vdd vss vdp vdn vrp vrn ota vctl iota hold holdb error_ota
 xsw vss inp inn vctl ota outp outn cmp_p cmp_n short hold cmp_en cmp_enb cmp_sig cmp_det ota_rst cal_switch
 xcmp vdd vss cmp_clk cmp_p cmp_n cmp_q strongarm
 
-* logic drivers on vddd
-xdb5 b5 sar_code5 vddd vss sg13g2_buf_1
-xdb4 b4 sar_code4 vddd vss sg13g2_buf_1
-xdb3 b3 sar_code3 vddd vss sg13g2_buf_1
-xdb2 b2 sar_code2 vddd vss sg13g2_buf_1
-xdb1 b1 sar_code1 vddd vss sg13g2_buf_1
-xdb0 b0 sar_code0 vddd vss sg13g2_buf_1
+* logic drivers on vddd; each code bit's complement drives its true level
+xdb5 b5 bb5 vddd vss sg13g2_inv_1
+xdb4 b4 bb4 vddd vss sg13g2_inv_1
+xdb3 b3 bb3 vddd vss sg13g2_inv_1
+xdb2 b2 bb2 vddd vss sg13g2_inv_1
+xdb1 b1 bb1 vddd vss sg13g2_inv_1
+xdb0 b0 bb0 vddd vss sg13g2_inv_1
 xdi5 bb5 sar_code5 vddd vss sg13g2_inv_1
 xdi4 bb4 sar_code4 vddd vss sg13g2_inv_1
 xdi3 bb3 sar_code3 vddd vss sg13g2_inv_1
 xdi2 bb2 sar_code2 vddd vss sg13g2_inv_1
 xdi1 bb1 sar_code1 vddd vss sg13g2_inv_1
 xdi0 bb0 sar_code0 vddd vss sg13g2_inv_1
-xdd5 d5 sar_dcode5 vddd vss sg13g2_buf_1
-xdd4 d4 sar_dcode4 vddd vss sg13g2_buf_1
-xdd3 d3 sar_dcode3 vddd vss sg13g2_buf_1
-xdd2 d2 sar_dcode2 vddd vss sg13g2_buf_1
-xdd1 d1 sar_dcode1 vddd vss sg13g2_buf_1
-xdd0 d0 sar_dcode0 vddd vss sg13g2_buf_1
+xdd5 d5 db5 vddd vss sg13g2_inv_1
+xdd4 d4 db4 vddd vss sg13g2_inv_1
+xdd3 d3 db3 vddd vss sg13g2_inv_1
+xdd2 d2 db2 vddd vss sg13g2_inv_1
+xdd1 d1 db1 vddd vss sg13g2_inv_1
+xdd0 d0 db0 vddd vss sg13g2_inv_1
 xde5 db5 sar_dcode5 vddd vss sg13g2_inv_1
 xde4 db4 sar_dcode4 vddd vss sg13g2_inv_1
 xde3 db3 sar_dcode3 vddd vss sg13g2_inv_1
