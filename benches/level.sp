@@ -11,10 +11,7 @@ vzero zero 0 {vddd}
 vset vset 0 0.25
 xbias vdd 0 en ictl pbias iota idac bias_gen
 rdac vdd idac 50k
-
-* gain_ctrl for vcm, the stages' output common mode, at which calibration holds the ota's output
-xctl vdd 0 ictl steer vtail vbleed vcm gain_ctrl
-vsteer steer 0 0.3
+rctl ictl 0 20k
 
 * detector, replica and error ota as in belvar; the second stage drives outp and outn through its load
 xrep vdd 0 vset zero pbias cl cq vrp vrn replica
@@ -24,9 +21,9 @@ vres vdl vdp dc 0
 xota vdd 0 vdp vdn vrp vrn ota vctl iota hold holdb error_ota
 rctl2 vctl 0 10meg
 
-* the ota's output at 0.9 vcm, where calibration holds it for the search and where the loop settles
-bota held 0 v = 0.9*v(vcm)
-vota ota held 0
+* the ota's output at 0.9 of the outputs' common mode, where calibration holds it for the search
+* (cal_switch's mid) and near where the loop settles
+vota ota 0 {0.9*src}
 
 * code 100000 before the search
 vd5 d5 0 {vddd}
@@ -107,7 +104,11 @@ foreach setpoint 0.15 0.25 0.3
     set balance_low = $&balance_low
   end
   let lower = min(v(xsq.tail) - v(xsq.d1) - @n.xsq.xm1.nsg13_lv_pmos[vdss], v(xsq.tail) - v(xsq.d2) - @n.xsq.xm2.nsg13_lv_pmos[vdss])
-  let lower_replica = min(min(min(min(min(min(min(v(xrep.tailr0) - v(xrep.d1r0) - @n.xrep.xm1r0.nsg13_lv_pmos[vdss], v(xrep.tailr0) - v(xrep.d2r0) - @n.xrep.xm2r0.nsg13_lv_pmos[vdss]), v(xrep.tailr1) - v(xrep.d1r1) - @n.xrep.xm1r1.nsg13_lv_pmos[vdss]), v(xrep.tailr1) - v(xrep.d2r1) - @n.xrep.xm2r1.nsg13_lv_pmos[vdss]), v(xrep.tailr2) - v(xrep.d1r2) - @n.xrep.xm1r2.nsg13_lv_pmos[vdss]), v(xrep.tailr2) - v(xrep.d2r2) - @n.xrep.xm2r2.nsg13_lv_pmos[vdss]), v(xrep.tailr3) - v(xrep.d1r3) - @n.xrep.xm1r3.nsg13_lv_pmos[vdss]), v(xrep.tailr3) - v(xrep.d2r3) - @n.xrep.xm2r3.nsg13_lv_pmos[vdss])
+  * the replica's four units one at a time: ngspice takes exponential time over deeply nested min()
+  let lower_replica = min(v(xrep.tailr0) - v(xrep.d1r0) - @n.xrep.xm1r0.nsg13_lv_pmos[vdss], v(xrep.tailr0) - v(xrep.d2r0) - @n.xrep.xm2r0.nsg13_lv_pmos[vdss])
+  let lower_replica = min(lower_replica, min(v(xrep.tailr1) - v(xrep.d1r1) - @n.xrep.xm1r1.nsg13_lv_pmos[vdss], v(xrep.tailr1) - v(xrep.d2r1) - @n.xrep.xm2r1.nsg13_lv_pmos[vdss]))
+  let lower_replica = min(lower_replica, min(v(xrep.tailr2) - v(xrep.d1r2) - @n.xrep.xm1r2.nsg13_lv_pmos[vdss], v(xrep.tailr2) - v(xrep.d2r2) - @n.xrep.xm2r2.nsg13_lv_pmos[vdss]))
+  let lower_replica = min(lower_replica, min(v(xrep.tailr3) - v(xrep.d1r3) - @n.xrep.xm1r3.nsg13_lv_pmos[vdss], v(xrep.tailr3) - v(xrep.d2r3) - @n.xrep.xm2r3.nsg13_lv_pmos[vdss]))
   let tails = min(v(vdd) - v(xota.sa) - @n.xota.xmta.nsg13_lv_pmos[vdss], v(vdd) - v(xota.sb) - @n.xota.xmtb.nsg13_lv_pmos[vdss])
   echo "at vset $setpoint V, Vsd - Vdsat: signal lower pair $&lower V, replica lower pair $&lower_replica V, ota tails $&tails V"
   let both = min(lower, lower_replica)*1e3
@@ -140,3 +141,4 @@ let current = i(vota)
 wrdata level.dat pins amp current
 .endc
 .end
+

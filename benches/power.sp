@@ -3,7 +3,7 @@
 .include spice/belvar_analog.spice
 .include spice/belvar.spice
 
-.param fclk=50meg t_en=0.1u t_stop=2.8u
+.param fclk=50meg t_en=0.02u t_stop=2.72u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -35,12 +35,12 @@ con outn 0 50f
 run
 let half = v(vddd)[0]/2
 meas tran t_done when v(done)=$&half rise=1
-if t_done > 2.5u
+if t_done > 2.42u
   echo "calibration had not finished before the power window"
   quit 1
 end
-meas tran idd avg i(vsup) from=2.6u to=2.8u
-meas tran iddd avg i(vsupd) from=2.6u to=2.8u
+meas tran idd avg i(vsup) from=2.52u to=2.72u
+meas tran iddd avg i(vsupd) from=2.52u to=2.72u
 let power_mw = -(idd*v(vdd)[0] + iddd*v(vddd)[0])*1e3
 echo "power_mw = $&power_mw"
 .endc

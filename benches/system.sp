@@ -3,7 +3,7 @@
 .include spice/belvar_analog.spice
 .include spice/belvar.spice
 
-.param fclk=50meg fsig=200meg t_en=0.1u t_tone=2.6u t_step=4.4u t_last=5.4u t_stop=6.4u
+.param fclk=50meg fsig=200meg t_en=0.02u t_tone=2.52u t_step=4.32u t_last=5.32u t_stop=6.32u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}

@@ -3,7 +3,7 @@
 .include spice/belvar_analog.spice
 .include spice/belvar.spice
 
-.param fclk=50meg t_en=0.1u t_pre=1.2u t_wait_end=1.42u t_plus=2.5u t_minus=2.62u t_stop=2.74u
+.param fclk=50meg t_en=0.02u t_pre=1.12u t_wait_end=1.34u t_plus=2.42u t_minus=2.54u t_stop=2.66u
 
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
