@@ -137,10 +137,10 @@ dac-range11: netlists layout pex cosim
 # the whole circuit on the level bench's mismatch samples, and the two levels side by side
 level-samples: netlists layout pex cosim
 	$(call record,level_system,signoff/belvar.toml system --corner tt$(comma)ss_cold --samples 12,Whole circuit on 12 mismatch samples at tt and ss_cold,$@)
-	$(call record,level_block,signoff/belvar.toml level --corner tt$(comma)ss_cold --samples 12,Level bench on the same 12 samples at tt and ss_cold,$@)
+	$(call record,level_block,signoff/belvar.toml level --corner tt$(comma)ss_cold --samples 12,Level bench with the same 12 seeds at tt and ss_cold,$@)
 	tclsh scripts/level_compare.tcl build/runs/level_system build/runs/level_block > build/runs/level_compare.md
 	{ echo; echo "## Whole circuit against the level bench"; echo; \
-	  echo "Written by \`tclsh scripts/level_compare.tcl\` from the two runs above: each sample's detector code and regulated level at vset 0.25 V."; \
+	  echo "Written by \`tclsh scripts/level_compare.tcl\` from the two runs above: the regulated level at vset 0.25 V at each corner, nominal and over the 12 seeds, then each run's detector code and level. The kit draws each device's mismatch in netlist order, so one seed is a different part in each bench, and the benches are compared as distributions."; \
 	  echo; cat build/runs/level_compare.md; } >> runs/level_system.md
 
 # the model bench at the four corners, then the model's full dynamic range at each corner's parameters
@@ -151,6 +151,10 @@ model-sweep: netlists layout pex model
 	{ echo; echo "## Dynamic-range sweep"; echo; \
 	  echo "Written by \`tclsh scripts/model_sweep.tcl\` from the model cards of the runs above, so every figure in this section is the model's: the loop settles on 20 mVpp at 200 MHz from maximum gain, then the input steps to each amplitude at 3 us. Output level over the last 0.3 us of 6 us; settling to within 1 dB of it. runs/model_sweep_levels.csv holds the figures and doc/model_sweep.png plots them."; \
 	  echo; echo '```'; cat build/runs/model_sweep_levels.log; echo '```'; } >> runs/model_sweep.md
+	{ echo; echo "## Parameters at each corner"; echo; \
+	  echo "What the model bench printed at each corner of the run above (spec/model/CORNER/command.log), then the card it wrote (model_card.spice)."; \
+	  for c in tt ss_hot ss_cold ff_cold; do echo; echo "### $$c"; echo; echo '```'; \
+	    cat build/runs/model_sweep/spec/model/$$c/command.log build/runs/model_sweep/spec/model/$$c/model_card.spice; echo '```'; done; } >> runs/model_sweep.md
 	cp build/runs/model_sweep/spec/model/tt/model_gain.png doc/model_gain_tt.png
 
 crossed: crossed-belvar crossed-vga_stage crossed-trim_dac

@@ -16,7 +16,9 @@ vr0 r0 0 {vddd*range0}
 * enable and clock with real edges
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
-vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+* clk feeds only the logic's threshold bridge, so its edges shape nothing analog; 2 ns edges cross
+* the threshold at 5 ns as 0.2 ns edges did, with fewer time points at each
+vclk clk 0 pulse(0 {vddd} 4n 2n 2n {0.5/fclk-2n} {1/fclk})
 
 xdut vdd 0 vddd inp inn outp outn vcm vset en clk r1 r0 done overrange belvar
 
@@ -41,6 +43,11 @@ vmark mark 0 pwl(0 0 {t_pre} 0 {t_pre+1n} 1 {t_wait_end} 1 {t_wait_end+1n} 0 {t_
 .nodeset v(xdut.xana.cmp_q)=0
 
 .control
+* ngspice cuts trtol from 7, its default, to 1 wherever there are XSPICE devices. This bench reads
+* settled levels, not a tone: trtol 7 with the 2 ns clock edges took a quarter less time and, over 12
+* samples at ss_cold, moved no code and no offset by more than 0.0002 mV. The system bench, which reads
+* a 200 MHz tone, keeps trtol 1: with 7 its level at tt moved 1.8 percent
+set xtrtol=7
 run
 let half = v(vddd)[0]/2
 meas tran t_done when v(done)=$&half rise=1

@@ -5,64 +5,78 @@ belvar is the baseband variable-gain amplifier, with automatic gain control,
 of the I channel of a broadband receiver on IHP SG13G2. Two PMOS stages with
 RC source degeneration amplify the mixer output by up to 20 dB, and a loop
 made of a squaring detector, an error OTA and a loop capacitor holds the
-differential output at about 100 mVpp. On transistors the output moves by
-0.30 dB at most from 20 to 100 mVpp at 200 MHz, and the model keeps it
-within 1.2 dB from 20 mVpp to 1 Vpp at every corner. Each time the block is
-enabled, a six-bit successive-approximation search trims the first stage's
-offset before the loop is released. The block draws 4.8 mW from 1.2 V at
-maximum gain.
+differential output at 100 mVpp for vset 0.25 V. The OTA compares the
+detector with a replica squarer fed from vset, so the level is a ratio of
+resistors times vset over process, supply and temperature. Each time the
+block is enabled, two six-bit successive-approximation searches trim the
+first stage's offset and then the detector's, before the loop is released.
+The block draws SUMMARY_POWER mW from 1.2 V at maximum gain.
 
 .. code-block:: text
 
-    en clk range[1:0]                                                 done
-      |   |     |                                                       ^
-      v   v     v        code[5:0]                                      |
-    +---------+  +----------+                                           |
-    | sar_cal |->| trim_dac |  short, hold, cmp_en ---------------------+
+    en clk range[1:0]                                                     done, overrange
+      |   |     |                                                               ^
+      v   v     v        code[5:0]                                              |
+    +---------+  +----------+                                                   |
+    | sar_cal |->| trim_dac |  short, hold, cmp_*, ota_rst, dcode[5:0] ---------+
     |  (SV)   |  +----+-----+
     +----^----+       | (into the stage 1 source nodes)
          | cmp        v
-    inp ->[short]->[vga_stage 1]--->[vga_stage 2]--+---------------------------> outp, outn
+    inp ->[short]->[vga_stage 1]--->[vga_stage 2]--+--------------------------------------> outp, outn
     inn                  ^                ^        |
-                         | tail, bleed    |        +--||-->[detector]--vdp,vdn-->[error_ota]<-- vset
-                         +---[gain_ctrl]--+        |  (AC coupled)                   |
-                             |    ^                +-->[iso]-->[strongarm]           +-- vctl (Cloop, hold clamp)
-                      vcm <--+    +--------------------------------------------------+
+                         | tail, bleed    |        +--||-->[squarer]-->[det_load]--vdp,vdn-->[error_ota]
+                         +---[gain_ctrl]--+        |  (AC coupled)      (dcode dac)   vrp,vrn-->  |
+                             |    ^                |                  vset-->[replica]           |
+                      vcm <--+    |                +-->[iso]-->[strongarm]<--[iso]<-- ota output +-- vctl
+                                  +------------------------------------------------- (Cloop, hold clamp)
     [bias_gen] feeds every block from one constant-gm core.
 
 Design
 ------
 
-Measured figures in this section come from the CI run of revision cc8ed8b, with
-vga_stage and trim_dac extracted and the other cells schematic, except the
-detector's poles, which the model bench fitted on the same netlists in
-``make model-sweep``.
+Measured figures in this section come from the CI run named under
+Performance, with vga_stage and trim_dac extracted and the other cells
+schematic, unless an item names another run.
 
 Signal path
   Each gain stage is a PMOS pair (280 um by 0.13 um a side) with split tails
   joined by Rs (60 ohm, rsil) in parallel with Cs (5.8 pF, MIM), and rsil
-  loads of 433 ohm to vss. The stage gain is k x/(1 + x), where
-  x = gm Rs/2 and k = 2 RL/Rs is about 14.9. The zero 1/(Rs Cs) sits near the
-  output pole, so the bandwidth rises by about 1 + x at the cost of the same
-  factor in gain. Stage 1 gives the share of its tail on its second gate to
-  the trim DAC, which steers that current into one source node or the other.
+  loads of 440 ohm to vss (two pieces of 77.4 um by 2.5 um, with their
+  contacts). The stage gain is k x/(1 + x), where x = gm Rs/2 and
+  k = 2 RL/Rs is about 14.9. The zero 1/(Rs Cs) sits near the output pole, so
+  the bandwidth rises by about 1 + x at the cost of the same factor in gain.
+  Stage 1 gives the share of its tail on its second gate to the trim DAC,
+  which steers that current into one source node or the other.
 
 Gain control
   A weak-inversion steering pair in gain_ctrl divides a fixed current between
   the tail mirror and the bleed mirror. A PMOS bleed into each load supplies
   what the tail gives up, so the load current, and with it the output common
-  mode, stays put across gain. Raising vctl lowers the gain. The tail current,
-  and so the gain, falls exponentially with vctl over most of the range, which
-  keeps the loop's crossover within a factor of 3.5 over 20 to 100 mVpp and
-  both set point ends at every corner (loop bench).
+  mode, stays put across gain. Raising vctl lowers the gain. The steering
+  reference is a tap at 0.7 vcm, so the regulated vctl lies around 0.9 vcm at
+  every corner. The tail current, and so the gain, falls exponentially with
+  vctl over most of the range, which keeps the loop's crossover within a
+  factor of 5 over 20 to 100 mVpp and both set point ends at every corner
+  (loop bench).
 
-Gain loop
-  The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC
-  coupled from the outputs, with rsil loads and two RC poles at 10 to 19 MHz
-  and 51 to 90 MHz. The error OTA has two PMOS pairs on one mirror load: one
-  compares vdp with vdn, the other vset with vss, so the loop settles where
-  the detector's output difference matches the set point. It integrates onto
-  a 21.6 pF loop capacitor at vctl.
+Detector and set point
+  The signal squarer is a PMOS Gilbert cell with its gates tied, AC coupled
+  from the outputs through 1.1 pF and 16.4 kohm to each of its two gate sets.
+  Its lower pair takes gate bias 0.12 V above the quad's, which leaves the
+  lower pair 50 mV or more over Vdsat at every corner. Its output currents
+  flow into det_load: rsil loads of 36 kohm with a 5 kohm tap, a 14 kohm
+  ripple filter, and the detector trim DAC at the taps. The replica cell
+  divides vset by rsil dividers into a DC differential input of 0.129 vset,
+  about two squarer bias levels, for a replica squarer of sixteen times the
+  signal squarer's widths and current with loads of a sixteenth, drawn as
+  four units of four times. It thus has the signal squarer's current density
+  and square law with about half its mismatch: the kit draws width and length
+  mismatch once a device, so only separate units average it. A sine of peak A gives the mean square of a DC input of
+  A/sqrt(2), so the loop settles where the output's peak is 1.55 times the
+  replica's input. The error OTA has two equal PMOS pairs on one mirror load:
+  vdp and vdn against vrp and vrn, both at the detector's output common mode.
+  It integrates onto a 12 pF loop capacitor at vctl through a transmission
+  gate that is open during calibration.
 
 Offset calibration
   A differential current into the stage 1 source nodes acts at the input as
@@ -73,18 +87,36 @@ Offset calibration
   polarity through isolation switches. Its inputs are held at vss the rest of
   the time.
 
+Detector calibration
+  The detector's offset, signal squarer against replica with the error OTA
+  included, is about 14 mV sigma before trim. After the stage search, with
+  the input still shorted and the replica's input shorted, a second search
+  sets a 6-bit DAC of 0.19 uA units in det_load, which spans plus and minus
+  60 mV at the detector output in steps of 1.9 mV. The error OTA is the
+  comparator's preamplifier: the loop switch is open, the OTA's output is held
+  at mid, 0.9 of the outputs' common mode (2 kohm from each output, 10 pF),
+  for three clocks while the DAC and the detector settle, then integrates for
+  one clock, and the comparator reads it against mid. Mid is the middle of
+  the regulated vctl at every corner, which matters because the OTA's DC gain
+  is only about 20: its balance moves by the distance from the trim point
+  over 20. The search ends 0 to 1 step low, so one more unit
+  enters the positive tap once hold falls, which centres the residual. A
+  detector offset of d at the OTA's input moves the regulated level by
+  10 log10(1 - d/B) dB, where B is the detector's output at the balance
+  (about 31 mV at vset 0.25 V and 12 mV at 0.15 V).
+
 Bias
   A constant-gm reference with an rsil resistor sets every current, so gm RL
   stays nearly constant over process and temperature. It is off while en is
   low and starts within 0.1 us of en rising.
 
 Calibration logic
-  sar_cal is synthesisable SystemVerilog (24 flops). Its outputs drive the
+  sar_cal is synthesisable SystemVerilog (33 flops). Its outputs drive the
   analog cells through kit standard cells on vddd. In simulation it runs in
   ngspice through d_cosim with Verilator. It also goes through the kit's stock
-  OpenROAD flow with sg13g2_stdcell (104 cells after synthesis, a 105 um by
-  105 um die), where it closes at 50 MHz at the slow and fast Liberty corners
-  with a 5 percent derate.
+  OpenROAD flow with sg13g2_stdcell (177 cells after synthesis, a 122.7 um
+  square die), where it closes at 50 MHz at the slow (1.08 V, 125 C) and fast
+  (1.32 V, -40 C) Liberty corners with a 5 percent derate.
 
 Ports
 -----
@@ -114,7 +146,7 @@ Ports
      - Differential output
    * - vset
      - input
-     - AGC set point, referred to vss
+     - AGC set point, referred to vss; a resistive input (rsil dividers)
    * - en
      - input
      - Low powers the block down and resets the logic; a rising edge starts
@@ -128,9 +160,13 @@ Ports
    * - done
      - output
      - Calibration finished and the loop released
+   * - overrange
+     - output
+     - Set with done when either search ended on code 000000 or 111111, so
+       the offset may lie beyond its trim range; cleared while en is low
 
 The subcircuit belvar (spice/belvar.spice) takes its ports in the order vdd
-vss vddd inp inn outp outn vcm vset en clk range1 range0 done.
+vss vddd inp inn outp outn vcm vset en clk range1 range0 done overrange.
 
 Operating conditions
 --------------------
@@ -159,7 +195,10 @@ Operating conditions
      - besides the detector and comparator inside
    * - vset
      - 0.15 to 0.30 V
-     - 0.25 V regulates to about 105 mVpp at tt
+     - 0.25 V regulates to 100 mVpp; the level follows vset in proportion.
+       The pin draws 0.6 to 8 uA over the range (schematic operating points
+       of the replica cell at tt, ss_cold and ff_cold), about 28 kohm
+       incremental, so a source of 100 ohm moves the level by under 0.02 dB
    * - clk
      - 10 to 50 MHz
      - only during calibration
@@ -173,10 +212,11 @@ Operating conditions
 Enable and calibration
 ----------------------
 
-en must be low while the supplies ramp. With en low the bias is off, the code
-is 100000, short, hold and cmp_en are high and done is low; these states are
-set asynchronously when en falls, at any time. After en rises, the logic
-counts rising clock edges as follows.
+en must be low while the supplies ramp. With en low the bias is off, both
+codes are 100000, short, hold, cmp_en and cmp_sig are high, and cmp_det,
+ota_rst, done and overrange are low; these states are set asynchronously when
+en falls, at any time. After en rises, the logic counts rising clock edges as
+follows.
 
 .. list-table::
    :header-rows: 1
@@ -187,24 +227,44 @@ counts rising clock edges as follows.
    * - 1 and 2
      - en passes the two-flop synchroniser
    * - 3 to 66
-     - 64 clocks of wait with the input shorted and vctl clamped, while the
-       bias and the stages settle (1.28 us at 50 MHz, longer than the bias
-       start-up)
+     - 64 clocks of wait with the input shorted, vctl clamped and the
+       replica's input shorted, while the bias and the stages settle (1.28 us
+       at 50 MHz, longer than the bias start-up)
    * - 67 to 69
-     - trial of bit 5, which is already set: cmp_clk rises at edge 68 and the
-       bit is kept or cleared at edge 69
+     - stage trial of bit 5, which is already set: cmp_clk rises at edge 68
+       and the bit is kept or cleared at edge 69
    * - 70 to 84
-     - trials of bits 4 to 0, three clocks each. A bit is set at the last edge
-       of the previous trial, so the DAC settles for two clocks before
-       cmp_clk rises, and the comparator has one clock before its result is
-       read. A high result (output still positive) clears the bit
+     - stage trials of bits 4 to 0, three clocks each. A bit is set at the
+       last edge of the previous trial, so the DAC settles for two clocks
+       before cmp_clk rises, and the comparator has one clock before its
+       result is read. A high result (output still positive) clears the bit
    * - 84
-     - short, hold and cmp_en fall and done rises; the loop acquires from
-       maximum gain
+     - the comparator's inputs move from outp and outn to the OTA's output and
+       mid (cmp_sig falls, cmp_det rises), and ota_rst rises
+   * - 85 to 89
+     - detector trial of bit 5, already set: ota_rst holds the OTA's output at
+       mid for three clocks and falls at edge 87, so that the OTA integrates
+       for one clock; at edge 88 cmp_det falls, letting both comparator inputs
+       go, and cmp_clk rises; the bit is kept or cleared at edge 89. A high
+       result (the detector reads above the replica) clears the bit
+   * - 90 to 114
+     - detector trials of bits 4 to 0, five clocks each, the next bit set and
+       ota_rst and cmp_det raised at the last edge of the previous trial
+   * - 114
+     - short, hold, cmp_en, cmp_det and ota_rst fall and done rises; overrange
+       rises if either code ended at 000000 or 111111. The replica takes vset,
+       the half step enters the detector DAC, the loop switch closes and the
+       loop acquires from maximum gain
 
-At 50 MHz done rises 83 clock periods after the first clock edge with en
-high, 1.66 to 1.68 us after en. In the system bench en rises at 0.1 us and
-done at 1.77 us.
+At 50 MHz done rises 113 clock periods after the first clock edge with en
+high, 2.26 to 2.28 us after en. In the system bench en rises at 0.02 us and
+done at 2.29 us.
+
+If clk stops during calibration, the logic holds its state: the input stays
+shorted, the loop stays clamped at maximum gain and done stays low until the
+clock resumes, and calibration then continues where it stopped. Dropping en
+restarts it. An offset beyond a trim range ends that search at a code end;
+the loop is still released, and overrange says so.
 
 Performance
 -----------
@@ -424,6 +484,64 @@ extracted netlists.
      - LSB
      - extracted
 
+Level on every part
+-------------------
+
+The level bench (benches/level.sp) runs the signal squarer, the replica,
+det_load and the error OTA with bias_gen, on 12 fixed-seed mismatch samples
+at each corner: the detector search as calibration runs it, then the tone
+level at 200 MHz at which the OTA balances. Its rows in the table above are
+level_trimmed and detector_offset. ``make level-samples`` runs the whole
+circuit, calibration and loop, with the same 12 seeds at tt and ss_cold, and
+the level bench beside it (runs/level_system.md, extracted stage and dac,
+other cells schematic). The kit draws each device's mismatch in netlist
+order, so one seed is a different part in each bench, and the two compare as
+distributions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Nominal
+     - Least of 12
+     - Greatest of 12
+     - Sigma
+     - Furthest from 100 mVpp
+   * - tt
+     - whole circuit
+     - 96.98 mVpp
+     - 92.53 mVpp
+     - 103.79 mVpp
+     - 3.06 mVpp
+     - -0.67 dB
+   * - tt
+     - level bench
+     - 98.78 mVpp
+     - 94.20 mVpp
+     - 102.58 mVpp
+     - 2.83 mVpp
+     - -0.52 dB
+   * - ss_cold
+     - whole circuit
+     - 96.77 mVpp
+     - 91.03 mVpp
+     - 102.68 mVpp
+     - 3.54 mVpp
+     - -0.82 dB
+   * - ss_cold
+     - level bench
+     - 97.66 mVpp
+     - 94.98 mVpp
+     - 107.17 mVpp
+     - 3.98 mVpp
+     - +0.60 dB
+
+The whole circuit's nominal level lies 0.08 to 0.16 dB under the level
+bench's, and its samples' mean 0.15 to 0.25 dB under; the cause of that
+offset was not isolated. The spreads agree within what 12 parts can tell
+apart, and all 48 levels lie within 1 dB of 100 mVpp.
+
 Figures
 -------
 
@@ -479,108 +597,114 @@ node voltages. Its equations are the following.
 
 - Control: vctl reaches the tail gates through one pole, fctl.
 - Gain law of each stage: the tail share s = 1/(1 + exp((vtail - v0)/vs))
-  sets x = xa + xb s^al, and the gain is k x/(1 + x). xa is the floor that the
-  trim DAC's current leaves in stage 1.
+  sets x = xa + xb s^al and k = koff + (kon - koff) s^al, and the gain is
+  k x/(1 + x). xa is the floor that the trim DAC's current leaves in stage 1.
 - Stage response: (1 + s/wz)/((1 + s/(wz (1 + x)))(1 + s/wo)), the zero of
   Rs Cs with its pole moved up by 1 + x, then the output pole. Stage 2 adds
   what it still passes with its tail off, ft2 times the derivative of its
-  input.
+  input, and its output resistance, from ron2 at maximum gain to roff2,
+  divides its output with the detector's input resistance rdet.
 - Limiting: each stage passes a (1 + x) vov tanh(vin/((1 + x) vov)), since
   the pair steers its whole tail at an input of (1 + x) vov.
-- Detector: a high-pass at fhp, then vd0 + kd v^2, then poles fd1 and fd2.
-- Error OTA: imax tanh(gm (vdet - bal0 - bal1 vset)/imax) into cloop at vctl,
-  with a soft clamp at the rails of its output swing.
+- Signal detector: a high-pass at fhp, a pole fsq at the lower pair's drains,
+  then kd vd^2 steer(v1/vd) steer(v2/vd) of the two, where
+  steer(y) = c sqrt(1 - c^2/4) with c = y clipped to plus or minus sqrt(2),
+  then poles fd1 and fd2.
+- Replica: kr vr^2 steer(u/vr)^2 with u = ratio vset.
+- Error OTA: imax tanh(gm (vdet - replica)/imax) into cloop at vctl, with a
+  soft clamp at the rails of its output swing. The detector trim is taken as
+  perfect, so neither side has an offset.
 
 The model bench (benches/model.tcl) takes every parameter from block runs at
 the corner that signoff sets. The stage runs are assembled from the leaf
-cells, with the DAC at code 100000 and the real loads, and give each stage's
-gain law at 30 MHz from vctl 0 to 0.7 V, x from the swing of its source nodes,
-its response at maximum gain from 30 MHz to 3 GHz, and its DC transfer. The
-detector runs give its square law from 40 to 160 mVpp, its poles from its
-tail current and its input corner. The OTA runs give its balance at both set
-point ends, its transconductance, its saturated current and the loop
-capacitor. A run of the signal path gives the control pole. The bench then
-compares the model's chain gain at 100 MHz with belvar's own signal path
-(spice/vga_core.spice with its loads) at every 25 mV of vctl, from maximum
-gain to the first point at or below -20 dB, which regulates 1 Vpp to
-100 mVpp, and prints the worst difference as gain_err_db. The values below
-were fitted in ``make model-sweep`` (runs/model_sweep.md) from block runs with
-vga_stage and trim_dac extracted and the other cells schematic.
+cells, with the DAC at code 100000 and the real loads. DC sweeps of vctl from
+0 to 0.70 V in 0.02 V steps at plus and minus 1 mV in give each stage's x from
+the swing of its source nodes, its k from the output over the source swing,
+and its output resistance; the share law's v0, vs and al are fitted to those
+swings. Its response at maximum gain, its feedthrough and its DC transfer
+come from further stage runs. The detector's square law comes from a 50 MHz
+tone from 0 to 200 mVpp, its poles, input corner and input resistance from its
+ac response, and the replica's law from a DC sweep of vset. The OTA runs give
+its transconductance, its saturated current and the loop capacitor, and a run
+of the signal path gives the control pole.
+
+The bench then compares the model's chain gain at 100 MHz with belvar's own
+signal path at vctl points that no fit used (0.015 V plus multiples of
+0.03 V, from maximum gain to the first point at or below -20 dB) and prints
+the worst difference as gain_err_db. It also runs the model's loop with 20,
+45 and 100 mVpp at 200 MHz and compares its regulated level with the
+transistors' level found as the level bench finds it (the detector search,
+then the tone level at which the error OTA balances), and prints the worst
+difference as level_err_db. No parameter comes from a run at 200 MHz. The
+values below come from ``make model-sweep`` (runs/model_sweep.md), from block
+runs with vga_stage and trim_dac extracted and the other cells schematic.
+
+The replica's input is 0.1289 vset at every corner. The capacitance at vctl
+is the one that the OTA's gm and the magnitude of its gain at 100 kHz imply.
+The model's OTA has no output conductance, so that figure takes in the OTA's
+own, about 6 uS at tt by the same numbers, beside the 12 pF loop capacitor,
+and it reads 15 to 17 pF: the model's loop crosses over 20 to 30 percent
+lower than one on 12 pF with the same gm would. The full cards and the bench's printed figures
+are in runs/model_sweep.md.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
 
-   * - Parameter
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - Stage 1 gain at maximum gain (dB)
-     - 10.34
-     - 10.03
-     - 9.64
-     - 10.50
-   * - Stage 2 gain at maximum gain (dB)
-     - 10.01
-     - 9.63
-     - 9.24
-     - 10.23
-   * - x at maximum gain
-     - 0.283
-     - 0.269
-     - 0.255
-     - 0.290
-   * - Stage 1 zero and output pole (MHz)
-     - 463, 522
-     - 373, 429
-     - 375, 533
-     - 528, 631
-   * - Stage 2 zero and output pole (MHz)
-     - 402, 1212
-     - 239, 873
-     - 353, 1179
-     - 664, 1699
-   * - Stage 1 linear input range (mV)
-     - 238
-     - 226
-     - 187
-     - 256
-   * - Detector constant (V/V^2)
-     - 27.7
-     - 26.6
-     - 31.7
-     - 26.6
-   * - Detector poles (MHz)
-     - 13.7, 68.4
-     - 10.1, 51.4
-     - 13.9, 64.7
-     - 18.9, 90.3
-   * - Detector input corner (MHz)
-     - 7.8
-     - 5.3
-     - 7.3
-     - 11.5
-   * - OTA transconductance (uS)
-     - 91.5
-     - 61.1
-     - 81.3
-     - 139.7
-   * - Loop capacitor with parasitics (pF)
-     - 23.4
-     - 24.6
-     - 25.4
-     - 22.8
-   * - Control pole (MHz)
+   * - Corner
+     - Stage 1 x, k at maximum gain
+     - Stage 2 x, k at maximum gain
+     - Detector, V/V^2 at 50 MHz
+     - Replica, V/V^2
+     - OTA gm, uS
+     - OTA current at most, uA
+     - Capacitance at vctl, pF
+     - Control pole, MHz
+     - gain_err_db
+     - level_err_db
+   * - tt
+     - 0.283, 14.91
+     - 0.282, 14.96
+     - 28.84
+     - 31.76
+     - 99.9
+     - 6.58
+     - 15.3
      - 46.0
+     - 0.163
+     - 0.082
+   * - ss_hot
+     - 0.270, 14.94
+     - 0.267, 14.99
+     - 28.61
+     - 31.22
+     - 69.2
+     - 5.21
+     - 15.0
      - 31.5
+     - 0.174
+     - 0.137
+   * - ss_cold
+     - 0.256, 14.90
+     - 0.253, 14.94
+     - 35.51
+     - 38.54
+     - 86.8
+     - 4.32
+     - 15.8
      - 7.5
+     - 0.255
+     - 0.086
+   * - ff_cold
+     - 0.290, 14.90
+     - 0.290, 14.95
+     - 27.36
+     - 30.67
+     - 145.7
+     - 9.02
+     - 17.0
      - 67.3
-   * - gain_err_db (dB)
-     - 0.18
-     - 0.12
-     - 0.11
-     - 0.32
+     - 0.338
+     - 0.096
 
 Open items
 ----------
@@ -588,22 +712,35 @@ Open items
 These items of signoff/pending are not met or not covered by a row. Each is
 printed in every CI run.
 
-- The detector's output offset has a sigma of about 14 mV against the 37 mV
-  that 100 mVpp gives (block run, tt), so the regulated level moves from part
-  to part. No row holds it yet.
+- The 500 MHz bandwidth stretch row, now read 3 dB below the passband, is not
+  met: BW_STRETCH_FIGURE. The 400 MHz row holds.
 - At ss transistors with bcs resistors and capacitors, -20 C and 1.08 V, the
-  gain at 100 MHz is 17.43 dB, under the 18 dB limit (``make crossed``,
-  runs/crossed_belvar.md, extracted and schematic). The output common mode
-  sits at 0.26 V there. Not mended.
+  gain at 100 MHz was 17.43 dB, under the 18 dB limit (``make crossed``,
+  runs/crossed_belvar.md, extracted and schematic, recorded before the set
+  point became the replica). The output common mode sits at 0.26 V there.
 - At ff transistors with wcs resistors and capacitors, 85 C and 1.08 V, the
-  output spread is 2.25 dB and the regulated level 205 mVpp (same run),
-  because the detector's conversion gain falls hot. The loop bench cannot
-  place its operating points there. Not mended.
+  output spread was 2.25 dB and the regulated level 205 mVpp in the same
+  run, because the detector's conversion gain fell hot against a fixed set
+  point. The replica makes the level a ratio of squarers, but the crossed
+  corners have not been run again.
+- From the review of the built design: the output common mode sits at
+  0.23 V at ss_cold and moves with gain; gain_ctrl's tail replica and
+  steering device are at the edge of saturation at ss_cold and ff_cold; the
+  drawn stage's source-node wiring (about 25 ohm a side) costs about 1.2 dB a
+  stage with resistance extracted; its current density, pins, guard ring,
+  dummies and load arrangement, and trim_dac's antenna ratios, are not
+  mended; the merged extraction leaves the stage's two source nodes unequal;
+  and the gain at a fixed vctl moves about 5.6 dB for 100 mV of vdd. These
+  belong to the signal-path margin work.
+- belvar_iq, the quadrature receiver of the plan, is not built.
 
 The corners of the specification are the four above, so the crossed corners
 are records and gate nothing. Only vga_stage and trim_dac are drawn; every
 other cell is a schematic with estimated wire loads, and the extraction is
-capacitance only. The bandwidth stretch row is met by 1.3 MHz at ss_hot. The
-noise row comes from .noise of the signal path at maximum gain. sar_cal is
-routed and timed by the flow bench on its own, and the flow's GDS has not been
-checked against the kit's DRC deck.
+capacitance only. The noise row comes from .noise of the signal path at
+maximum gain; the detector search's decisions see no device noise, because
+ngspice's devices are silent in transient. The kT/C of the detector's
+loads alone puts about 0.2 mV rms on its output, a tenth of a trim step; the
+search's decisions were not simulated with it.
+sar_cal is routed and timed by the flow bench on its own, and the flow's GDS
+has not been checked against the kit's DRC deck.

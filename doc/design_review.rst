@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design by reading it against the specification,
 working concrete cases by hand. A second reading of the plan later added four
 cases, and a review of the first cut, which read its netlists, logs and
-waveforms, added five more. The table keeps each finding, the fix that the
-design carries and the run that covers it. A run named here prints its figure
+waveforms, added five more. A review of the built design, which also reran
+its benches with mismatch seeds, resistance extraction and the kit's antenna
+deck, added fifteen, and a reading of the plan beyond the specification seven
+more. The tables keep each finding, the fix that the design carries and the
+run that covers it. A run named here prints its figure
 in the log of that bench (``build/signoff/belvar/spec/BENCH/CORNER``), and a
 recorded run keeps its output under runs/. Rows not yet covered are listed in
 ``signoff/pending``.
@@ -60,8 +63,8 @@ First review
      - serious
      - clk is limited to 10 to 50 MHz.
      - trim bench runs at 50 MHz; startup bench prints the settling after en.
-       The logic bench that checks the first trial's distance from the
-       synchronised enable is not built yet (pending).
+       The logic bench checks every output clock by clock, the first trial
+       66 clocks after en rises (row logic_bench).
    * - 6
      - The loop gain spreads 7 to 10 times over 20 to 100 mVpp and the margin
        falls to 46 to 55 degrees at ss_hot.
@@ -85,8 +88,9 @@ First review
        with any code.
      - serious
      - en must be low while the supplies ramp (port table).
-     - startup bench ramps with en low. The Icarus reset test is not built
-       yet (pending).
+     - startup bench ramps with en low. The Icarus reset test starts every
+       flop unknown with en low, then raises en with cmp unknown (row
+       logic_reset).
    * - 9
      - 0.2 mA full scale gave 19 to 21 mV, and range 11 would have added
        0.8 mA to the stage 1 loads.
@@ -212,6 +216,209 @@ Review of the first cut
        buffer that only the bridge read. The drawn cells are simulated from
        Magic's extraction with the fingers of each drawn device merged.
      - the closing note's wall times.
+
+Review of the built design
+--------------------------
+
+Findings 19 to 25 and 37 belong to the signal-path margin work and are not
+mended yet; each stands in ``signoff/pending`` until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The detector's output offset (sigma about 14 mV at tt) against a
+       balance of 24.8 mV at vset 0.15 V: one sample regulated 2.3 dB low and
+       a 1.5-sigma part lost regulation. No loop row ran with mismatch.
+     - serious
+     - The set point is a replica squarer fed from vset by rsil dividers, and
+       start-up calibration trims the detector, signal against replica with
+       the error OTA included, by a second search into a dac in det_load
+       (plus and minus 60 mV in 1.9 mV steps, half a step added once hold
+       falls).
+     - level bench, 12 samples at each of the four corners: rows
+       level_trimmed (level at vset 0.25 V within 1 dB of 100 mVpp) and
+       detector_offset (sigma at most a fifteenth of the balance at vset
+       0.15 V). ``make level-samples`` runs the whole circuit with the same
+       seeds at tt and ss_cold beside the level bench (runs/level_system.md):
+       its 24 samples regulate from 91.0 to 103.8 mVpp.
+   * - 17
+     - The bandwidth was read 3 dB below the gain at 100 MHz, itself 0.39 dB
+       under the passband, so ss_hot gave 501 MHz where the passband gives
+       about 466.
+     - serious
+     - The ac bench reads the bandwidth 3 dB below the largest gain of its
+       sweep.
+     - ac bench at every corner, rows bw_max and bw_stretch. bw_stretch is not
+       met at ss_hot and stands in signoff/pending for the margin work.
+   * - 18
+     - The set-point pair had one gate on vss; its tail had 0.182 V against
+       0.189 V of Vdsat at ss_cold, doubling vset raised the level 1.47 times,
+       and the level spread 87.5 to 114.2 mVpp over the corners.
+     - serious
+     - Two equal pairs compare the signal detector with the replica, both at
+       the detector's output common mode, on 8 um tails.
+     - rows vset_law (loop bench, every corner), ota_headroom (level bench)
+       and level_window (system bench, every corner).
+   * - 19
+     - The output common mode sits at 0.230 V at ss_cold and 100 mVpp and
+       moves 21 to 28 mV with gain.
+     - serious
+     - Margin work, not mended.
+     - signoff/pending; the system bench prints the common mode at each level.
+   * - 20
+     - gain_ctrl's tail replica and the steering device at or near triode at
+       ff_cold and ss_cold; the detector's lower pair at 0.106 V against
+       0.120 V at ss_cold.
+     - moderate
+     - The squarers' lower pairs take gate bias 0.12 V above the quads', from
+       the replica cell. gain_ctrl is margin work, not mended.
+     - row detector_headroom (level bench, every corner); gain_ctrl in
+       signoff/pending.
+   * - 21
+     - About 25 ohm of wiring a side between the pair's sources and Rs, against
+       Rs/2 of 30 ohm: 8.86 dB for the stage with resistance extracted, under
+       its own 9 dB row.
+     - serious
+     - Margin work, not mended.
+     - signoff/pending.
+   * - 22
+     - Load currents through a 0.26 um Metal1 strip, two cuts a via on the
+       output heads, vdd through one 1 um label.
+     - serious
+     - Margin work, not mended.
+     - signoff/pending.
+   * - 23
+     - signoff runs no antenna rules for kind analog, and the kit's deck finds
+       three trim_dac switch gates at ratios up to 545 against 200.
+     - serious
+     - Margin work, not mended.
+     - signoff/pending.
+   * - 24
+     - The merged extraction gives the stage's two source nodes 26.1 and
+       35.5 fF where the flat extraction gives 45.0 and 45.0; capacitor-only
+       body nodes need rshunt.
+     - moderate
+     - Margin work, not mended.
+     - signoff/pending.
+   * - 25
+     - vga_stage has every pin inside the cell, no guard ring, no tail
+       dummies and ABAB loads.
+     - moderate
+     - Margin work, not mended.
+     - signoff/pending.
+   * - 26
+     - The model's stage law had five free parameters fitted to the stage
+       gains, and model_gain compared nearly the sum of the fitted curves.
+     - serious
+     - Each stage's x comes from the swing of its source nodes and its k from
+       the output over the source swing, both against the tail share. The
+       share law keeps fitted terms, so model_gain compares the chain at vctl
+       points that no fit used (0.015 V plus multiples of 0.03 V, the fits
+       using multiples of 0.02 V).
+     - row model_gain, every corner.
+   * - 27
+     - The model's regulated level was never compared with the transistors
+       and lay 1.07 dB above the system bench at ss_cold.
+     - serious
+     - The model's set point is the replica's own square law on 0.129 vset.
+       Its regulated level at 20, 45 and 100 mVpp, 200 MHz, is compared with
+       the transistors' level by the level bench's method at the same corner.
+       The detector's law comes from a 50 MHz sweep and the replica's from its
+       DC transfer, so no fit used a 200 MHz balance.
+     - row model_level, every corner.
+   * - 28
+     - The reset test never raised en; with cmp unknown, ``if (cmp)`` kept the
+       bit; a stopped clock and an offset beyond the trim range were not
+       stated.
+     - moderate
+     - Each decision is written as the complement of cmp, so an unknown cmp
+       leaves an unknown bit. The reset test raises en with cmp unknown until
+       the comparator first fires. An offset beyond either trim range is
+       flagged on the overrange pin. The datasheet states what a stopped clock
+       does.
+     - logic bench and reset test, rows logic_bench and logic_reset.
+   * - 29
+     - The design review called the logic bench and reset test not built, the
+       slack rows named no Liberty corner and gave hold only, and the load was
+       433 ohm in one place and 440 in another.
+     - minor
+     - Corrected. The flow bench prints setup and hold slack apart at each
+       Liberty corner, and the load is 440 ohm throughout.
+     - reading of this table and the datasheet.
+   * - 37
+     - At a fixed vctl the gain moves about 5.6 dB for 100 mV of vdd, because
+       the steering reference and I_L follow vdd through bias_gen.
+     - serious
+     - Margin work, not mended.
+     - signoff/pending.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Findings 30, 31, 33, 35 and 36 belong to belvar_iq, which is not built; each
+stands in ``signoff/pending`` until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - At 1 Gbps an AC-coupled data comparator switches at the mean, where
+       the envelope is at 0.7, and shortens each run of ones by 13 to 23
+       percent of a bit.
+     - serious
+     - Threshold at half the replica's output (plan); belvar_iq not built.
+     - signoff/pending.
+   * - 31
+     - With the carrier within 1 MHz of the local oscillator an AC-coupled
+       squarer squares both symbols alike.
+     - serious
+     - Data squarers pass the envelope to DC (plan); belvar_iq not built.
+     - signoff/pending.
+   * - 32
+     - Reaching a twelfth of the balance by area needs about 90 times the
+       detector's area, some 0.7 pF on each output.
+     - serious
+     - Start-up trim of the detector over plus and minus 60 mV, to a fifteenth
+       of the balance.
+     - as finding 16.
+   * - 33
+     - Separate steering pairs for I and Q need 150 to 300 um2 a device for
+       0.3 dB of gain match.
+     - serious
+     - One steering pair mirrored to both channels (plan); belvar_iq not
+       built.
+     - signoff/pending.
+   * - 34
+     - Mismatch and ASK runs of the whole circuit would cost 100 to 260 CPU
+       minutes, more than CI has.
+     - serious
+     - Mismatch rows on the level block bench in CI, whole-circuit mismatch
+       runs as a recorded make target.
+     - the closing notes' CI wall times; ``make level-samples``.
+   * - 35
+     - belvar_iq's power target left 1.7 mW for the data path.
+     - moderate
+     - 15 mW with 2 mW for the data path (plan); belvar_iq not built.
+     - signoff/pending.
+   * - 36
+     - agc_hold high through calibration leaves a burst at maximum gain.
+     - moderate
+     - Hold is ignored until the loop has acquired (plan); belvar_iq not
+       built.
+     - signoff/pending.
 
 Crossed corners
 ---------------

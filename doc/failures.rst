@@ -227,6 +227,99 @@ Solver stall in one trim sample
   on a thermal node of a bias_gen resistor, while bias_gen was off. A 1 Tohm
   shunt on every node (option rshunt) lets it run; it carries 1 pA at 1 V.
 
+Level accuracy
+--------------
+
+Replica's linear term
+  A replica of the signal squarer's own size, fed with the set point as a DC
+  differential input, regulated 12 mismatch samples from -1.13 to +0.88 dB
+  (development block runs at tt, squarer core with an ideal tail). A squarer
+  computes (v + a)(v + b) with a and b the offsets of its lower pair and quad.
+  For a tone the term in v averages out, but for the replica's DC input it
+  scales the set point, and a trim at zero input cannot see it. The replica is
+  now sixteen times the signal squarer's widths and current, which keeps the
+  current density and the law and quarters the mismatch: 12 samples span
+  -0.49 to +0.51 dB at tt and -0.43 to +0.47 dB at ss_cold (level bench, first
+  cut). It costs 0.24 mA.
+
+Replica drawn as one device
+  With the replica's sixteen-fold devices drawn as one wide device each, the
+  level bench still regulated 12 samples at ss_cold from -1.11 to +0.65 dB,
+  and one sample of the CI run missed the 1 dB row (88.0 mVpp). A replica of
+  sixty-four times, drawn the same way, gave the same spread (level bench
+  samples at ss_cold with a development netlist). The kit draws width and
+  length mismatch once a device, 4 and 2 nm, which at 0.13 um a wide device
+  averages no better than a narrow one. The replica is now four units of four
+  times the signal squarer, drawn apart: -0.81 to +0.47 dB over the 48 samples
+  of the four corners (level bench). A quad of twice the width in both
+  squarers, tried first, changed nothing (level bench, same seeds at ss_cold).
+
+Long-channel replica
+  A replica of the same current with four times the width and length had a
+  quarter of the mismatch, but its square law against the signal squarer's
+  ranged from 0.99 to 1.61 over the corners (development block runs, locked
+  and crossed corners), because at 0.13 um the signal squarer's law depends
+  on short-channel effects. The replica keeps the signal squarer's length.
+
+Lower pair out of saturation
+  With one gate bias for the lower pair and the quad, the lower pair had
+  -22 mV of Vsd over Vdsat at ss_cold (development block run). The coupling
+  now feeds the lower pair and the quad through separate capacitors, and the
+  replica cell biases the lower gates 0.12 V above the quad's: 57 mV at
+  ss_cold, 57 mV at ss_hot (level bench).
+
+Bias resistors loading the stage
+  Two sets of 8.2 k bias resistors with 2.2 pF coupling, one for each gate
+  set, loaded stage 2's outputs as 4.1 k a side and took 0.36 dB from the gain
+  at 100 MHz (20.27 to 19.92 dB, ac bench, tt). Each set is now 16.4 k with
+  1.1 pF, the same corner and the same resistive load as one 8.2 k set. The
+  longer rsil adds capacitance: the bandwidth from the passband at ss_hot is
+  437 MHz (ac bench).
+
+Residual of the detector search
+  The search ends on the largest code that reads low, so its residual lay
+  between 0 and one step below the balance (level bench, 12 samples at tt:
+  -1.70 to -0.11 mV). A fixed extra unit of the dac only moved the code that
+  the search found. The extra unit is now steered into the positive tap only
+  once hold falls, which puts the residual within half a step either side.
+
+OTA output on the stage output
+  The first sequence held the OTA's output at outn from reset to done, so the
+  OTA's current, up to its 10 uA tail with the detector unbalanced, would have
+  loaded outn during the stage search by up to 4 mV, about 0.4 mV at the input.
+  Found by reading the sequence before simulation. ota_rst now rises only in
+  the reset clocks of the detector trials.
+
+Where the trim holds
+  The error OTA's DC gain is about 20 (109 uS against 5.6 uS, tt), because the
+  NMOS mirror's output conductance stays near 4 uS at 10 uA for any length
+  from 2 to 8 um (development block runs). So the trim holds at the OTA output
+  voltage where the search reads it, and the loop's balance moves by the
+  distance to vctl over 20. Held at outn, which sits at vcm near the top of
+  the regulated vctl, the level at vset 0.15 V fell against 0.30 V and the
+  proportion missed by 0.64 dB (loop bench, tt). Held at the OTA's own mirror
+  node, the search read 3.7 mV off at ss_cold (level bench), since that node
+  is highest where vctl is lowest. A tap at 0.9 vcm in gain_ctrl's ladder, the
+  middle of vctl at every corner, took each reset's charge into vcm, which
+  swung by 0.3 V and upset the detector (trim bench, tt, with the detector
+  outputs probed). The reference is now mid, 0.9 of the outputs' common mode
+  through 2 kohm from each output with 10 pF, switched in for the whole
+  calibration.
+
+Reset charge into outn
+  Resetting the OTA's output to outn alone dumped the comparator's input
+  charge into one stage output: a 60 mV spike that the detector squared, so its
+  output was still 1 to 3 mV off when the integration began (trim bench, tt,
+  probed). The reset now lasts three clocks and goes to mid.
+
+Comparator kickback on one side
+  With its negative input on mid and its positive input on the OTA's output, a
+  high impedance, the comparator's kickback moved only the positive input and
+  turned decisions over: the search ended on 27 where the level bench gives 31
+  (trim bench, tt, probed). Both inputs are now let go while it fires, so the
+  kickback lands alike on the two hold capacitors, as it does on the stage
+  outputs in the stage search.
+
 Comparator
 ----------
 

@@ -25,3 +25,13 @@ set title "Offset magnitude before and after calibration"
 plot data."/offsets.dat" using 1:2 with points pointtype 6 pointsize 0.9 title "before trim", \
      data."/offsets.dat" using 1:3 with points pointtype 7 pointsize 0.7 title "after trim", \
      3 with lines dashtype 2 linecolor rgb "#a33" title "limit after trim"
+
+set output doc."/level_trim.png"
+set xlabel "mismatch sample (12 a corner: tt, ss_hot, ss_cold, ff_cold)"
+set ylabel "regulated level at vset 0.25 V (mVpp)"
+set yrange [85:115]
+set key top left horizontal
+set title "Level after the detector trim, level bench"
+plot data."/levels.dat" using 1:2 with points pointtype 7 pointsize 0.8 title "level", \
+     89.13 with lines dashtype 2 linecolor rgb "#a33" title "100 mVpp less 1 dB", \
+     112.2 with lines dashtype 2 linecolor rgb "#a33" title "and more 1 dB"

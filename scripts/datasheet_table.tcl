@@ -1,7 +1,10 @@
 # datasheet table of every row: limit, worst, typical and best over the corners, from a run's
 # spec/values.csv and the configuration's rows; a printed row has its highest figure under
-# worst and its lowest under best
+# worst and its lowest under best, and a row with a window has the figure nearest an edge under
+# worst and the one farthest from both under best
 # usage: tclsh scripts/datasheet_table.tcl VALUES_CSV CONFIG...
+package require csv
+
 lassign $argv values
 set configs [lrange $argv 1 end]
 if {$values eq "" || [llength $configs] == 0} {
@@ -55,7 +58,7 @@ if {$header ne "row,where,value,unit,netlist"} {
 set figures [dict create]
 set netlists [dict create]
 while {[gets $channel line] >= 0} {
-    lassign [split $line ,] name where value unit netlist
+    lassign [csv::split $line] name where value unit netlist
     if {![string is double -strict $value]} {
         error "$values: '$line' holds no number"
     }
@@ -76,7 +79,9 @@ puts "     - Unit"
 puts "     - Netlist"
 foreach row $rows {
     set name [dict get $row name]
-    set limit [expr {[dict get $row max] ne "" ? "at most [dict get $row max]" :
+    set window [expr {[dict get $row min] ne "" && [dict get $row max] ne ""}]
+    set limit [expr {$window ? "[dict get $row min] to [dict get $row max]" :
+        [dict get $row max] ne "" ? "at most [dict get $row max]" :
         [dict get $row min] ne "" ? "at least [dict get $row min]" : "printed"}]
     if {[dict get $row stretch] && $limit ne "printed"} {
         append limit " (stretch)"
@@ -85,18 +90,30 @@ foreach row $rows {
         set cells [list "not measured" "" ""]
     } else {
         set points [dict get $figures $name]
-        set sorted [lsort -real -index 1 $points]
-        set low [lindex $sorted 0]
-        set high [lindex $sorted end]
-        if {[dict get $row min] ne ""} {
-            lassign [list $low $high] worst best
+        if {$window} {
+            set margins {}
+            foreach point $points {
+                set value [lindex $point 1]
+                set margin [expr {min($value - [dict get $row min], [dict get $row max] - $value)}]
+                lappend margins [list $margin $point]
+            }
+            set sorted [lsort -real -index 0 $margins]
+            set worst [lindex $sorted 0 1]
+            set best [lindex $sorted end 1]
         } else {
-            lassign [list $high $low] worst best
+            set sorted [lsort -real -index 1 $points]
+            set low [lindex $sorted 0]
+            set high [lindex $sorted end]
+            if {[dict get $row min] ne ""} {
+                lassign [list $low $high] worst best
+            } else {
+                lassign [list $high $low] worst best
+            }
         }
         # the median of the typical corner's samples
         set typical {}
         foreach point $points {
-            if {[regexp {^tt( sample \d+)?$} [lindex $point 0]]} {
+            if {[regexp {^tt( sample \d+|, sigma of \d+ samples)?$} [lindex $point 0]]} {
                 lappend typical [lindex $point 1]
             }
         }

@@ -1,5 +1,7 @@
-# the whole circuit's level beside the level bench's, sample by sample, from the run folders of
-# the same corners and samples: tclsh scripts/level_compare.tcl SYSTEM_RUN LEVEL_RUN
+# the whole circuit's level beside the level bench's, from the run folders of the same corners and
+# seeds: tclsh scripts/level_compare.tcl SYSTEM_RUN LEVEL_RUN. The kit draws each device's mismatch
+# in the order of the netlist, so one seed is a different part in each bench: the two are compared
+# as distributions at each corner, and the sample rows are listed side by side, not differenced
 package require Tcl 8.6
 
 namespace eval compare {}
@@ -49,12 +51,82 @@ proc compare::rows {system_run level_run} {
 }
 
 proc compare::table {rows} {
-    set lines [list "| Run | Detector code, whole circuit | Detector code, level bench | Level, whole circuit (mVpp) | Level, level bench (mVpp) | Difference (dB) |" \
-        "|---|---|---|---|---|---|"]
+    set lines [list "| Run | Detector code, whole circuit | Detector code, level bench | Level, whole circuit (mVpp) | Level, level bench (mVpp) |" \
+        "|---|---|---|---|---|"]
     foreach row $rows {
         lassign $row name code level block_code block_level
-        lappend lines [format "| %s | %d | %d | %.2f | %.2f | %.3f |" [string map {_ " "} $name] \
-            [expr {int($code)}] [expr {int($block_code)}] $level $block_level [expr {20.0 * log10($level / $block_level)}]]
+        lappend lines [format "| %s | %d | %d | %.2f | %.2f |" [string map {_ " "} $name] \
+            [expr {int($code)}] [expr {int($block_code)}] $level $block_level]
+    }
+    return [join $lines \n]
+}
+
+# the corner of a run folder's name: tt, or ss_cold for ss_cold_sample_3
+proc compare::corner {name} {
+    if {[regexp {^(.*)_sample_\d+$} $name -> corner]} {
+        return $corner
+    }
+    return $name
+}
+
+# least, greatest, mean and sigma (n - 1) of a list of two or more values
+proc compare::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "$count samples, expected two or more"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end] $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# each corner's level in each bench: the nominal run, then its samples as a distribution, and the
+# level furthest from 100 mVpp in dB
+proc compare::summary {rows} {
+    set corners {}
+    foreach row $rows {
+        lassign $row name code level block_code block_level
+        set corner [corner $name]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        if {$corner eq $name} {
+            set nominal($corner) [list $level $block_level]
+        } else {
+            lappend samples($corner,0) $level
+            lappend samples($corner,1) $block_level
+        }
+    }
+    set lines [list "| Corner | Bench | Nominal (mVpp) | Samples | Least (mVpp) | Greatest (mVpp) | Mean (mVpp) | Sigma (mVpp) | Furthest from 100 mVpp (dB) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        if {![info exists nominal($corner)]} {
+            error "no nominal run at $corner"
+        }
+        if {![info exists samples($corner,0)]} {
+            error "no samples at $corner"
+        }
+        foreach index {0 1} bench {"whole circuit" "level bench"} {
+            lassign [statistics $samples($corner,$index)] least greatest mean sigma
+            set furthest 0.0
+            foreach value [list $least $greatest] {
+                set db [expr {20.0 * log10($value / 100.0)}]
+                if {abs($db) > abs($furthest)} {
+                    set furthest $db
+                }
+            }
+            lappend lines [format "| %s | %s | %.2f | %d | %.2f | %.2f | %.2f | %.2f | %+.2f |" \
+                $corner $bench [lindex $nominal($corner) $index] [llength $samples($corner,$index)] \
+                $least $greatest $mean $sigma $furthest]
+        }
     }
     return [join $lines \n]
 }
@@ -64,7 +136,14 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr "usage: tclsh scripts/level_compare.tcl SYSTEM_RUN LEVEL_RUN"
         exit 2
     }
-    if {[catch {puts [compare::table [compare::rows {*}$argv]]} message]} {
+    if {[catch {
+        set rows [compare::rows {*}$argv]
+        puts [compare::summary $rows]
+        puts ""
+        puts "Each run, the nominal one and one per seed; a seed is a different part in each bench."
+        puts ""
+        puts [compare::table $rows]
+    } message]} {
         puts stderr "level_compare: $message"
         exit 1
     }

@@ -173,12 +173,25 @@ test compare-1 {a sample's two levels and codes come back side by side} -setup {
     compare::rows [file join $folder system] [file join $folder level]
 } -result {{tt_sample_1 30 101.0 31 99.0}}
 
-test compare-2 {the table gives the difference in dB, whole circuit over block} -setup {
+test compare-2 {the table lists a sample's two runs side by side, without a difference} -setup {
     set folder [makeDirectory compare2]
     write_runs $folder 30 125.89 31 100.0
 } -body {
     lindex [split [compare::table [compare::rows [file join $folder system] [file join $folder level]]] \n] end
-} -result {| tt sample 1 | 30 | 31 | 125.89 | 100.00 | 2.000 |}
+} -result {| tt sample 1 | 30 | 31 | 125.89 | 100.00 |}
+
+test compare-6 {the summary gives each bench's nominal level and its samples' spread} -body {
+    set rows {{tt 30 100.0 31 98.0} {tt_sample_1 0 90.0 0 110.0} {tt_sample_2 0 110.0 0 100.0}}
+    lrange [split [compare::summary $rows] \n] 2 end
+} -result {{| tt | whole circuit | 100.00 | 2 | 90.00 | 110.00 | 100.00 | 14.14 | -0.92 |} {| tt | level bench | 98.00 | 2 | 100.00 | 110.00 | 105.00 | 7.07 | +0.83 |}}
+
+test compare-7 {a corner without its nominal run fails} -body {
+    compare::summary {{tt_sample_1 0 90.0 0 110.0} {tt_sample_2 0 110.0 0 100.0}}
+} -returnCodes error -result {no nominal run at tt}
+
+test compare-8 {a corner with one sample fails} -body {
+    compare::summary {{tt 30 100.0 31 98.0} {tt_sample_1 0 90.0 0 110.0}}
+} -returnCodes error -result {1 samples, expected two or more}
 
 test compare-3 {a sample that the level run lacks fails} -setup {
     set folder [makeDirectory compare3]

@@ -1,22 +1,23 @@
 # belvar
 
-belvar is the baseband variable-gain amplifier, with automatic gain control, for the I channel of a broadband receiver on IHP SG13G2. Two PMOS-input stages with RC source degeneration amplify the mixer output by up to 20 dB. A squaring detector, an error OTA and a loop capacitor hold the output at about 100 mVpp differential. Each time the block is enabled, a six-bit successive-approximation search trims the first stage's offset before the loop is released.
+belvar is the baseband variable-gain amplifier, with automatic gain control, for the I channel of a broadband receiver on IHP SG13G2. Two PMOS-input stages with RC source degeneration amplify the mixer output by up to 20 dB. A squaring detector, an error OTA and a loop capacitor hold the output at 100 mVpp differential for vset 0.25 V, in proportion to vset, because the OTA compares the detector with a replica squarer that takes its input from vset. Each time the block is enabled, two six-bit successive-approximation searches trim the first stage's offset and then the detector's, before the loop is released.
 
 ```
- en clk range[1:0]                                                 done
-   |   |     |                                                       ^
-   v   v     v        code[5:0]                                      |
- +---------+  +----------+                                           |
- | sar_cal |->| trim_dac |  short, hold, cmp_en ---------------------+
+ en clk range[1:0]                                                     done, overrange
+   |   |     |                                                               ^
+   v   v     v        code[5:0]                                              |
+ +---------+  +----------+                                                   |
+ | sar_cal |->| trim_dac |  short, hold, cmp_*, ota_rst, dcode[5:0] ---------+
  |  (SV)   |  +----+-----+
  +----^----+       | (into the stage 1 source nodes)
       | cmp        v
- inp ->[short]->[vga_stage 1]--->[vga_stage 2]--+---------------------------> outp, outn
+ inp ->[short]->[vga_stage 1]--->[vga_stage 2]--+--------------------------------------> outp, outn
  inn                  ^                ^        |
-                      | tail, bleed    |        +--||-->[detector]--vdp,vdn-->[error_ota]<-- vset
-                      +---[gain_ctrl]--+        |  (AC coupled)                   |
-                          |    ^                +-->[iso]-->[strongarm]           +-- vctl (Cloop, hold clamp)
-                   vcm <--+    +--------------------------------------------------+
+                      | tail, bleed    |        +--||-->[squarer]-->[det_load]--vdp,vdn-->[error_ota]
+                      +---[gain_ctrl]--+        |  (AC coupled)      (dcode dac)   vrp,vrn-->  |
+                          |    ^                |                  vset-->[replica]           |
+                   vcm <--+    |                +-->[iso]-->[strongarm]<--[iso]<-- ota output +-- vctl
+                               +------------------------------------------------- (Cloop, hold clamp)
  [bias_gen] feeds every block from one constant-gm core.
 ```
 
@@ -63,23 +64,26 @@ Output difference and vctl of the system bench at tt in the same run (extracted 
 | inp, inn | input | Differential input from the I mixer, DC coupled. Its common mode must follow vcm within 30 mV |
 | vcm | output | Replica of the output common mode (0.25 to 0.42 V over corners), a high-impedance reference for the mixer's common-mode loop |
 | outp, outn | output | Differential output, loaded by the detector and up to 50 fF per side |
-| vset | input | AGC set point, 0.15 to 0.30 V referred to vss; 0.25 V gives about 100 mVpp at tt |
+| vset | input | AGC set point, 0.15 to 0.30 V referred to vss. The regulated level is 100 mVpp at 0.25 V and follows vset in proportion within 0.5 dB. The input is a pair of rsil dividers: it draws 1 to 8 uA over that range, about 28 kohm incremental, so a source resistance of 100 ohm moves the level by under 0.02 dB |
 | en | input | Low powers the block down and resets the logic. It must be low while the supplies ramp. A rising edge starts calibration |
 | clk | input | Calibration clock, 10 to 50 MHz |
 | range[1:0] | input | Full scale of the trim DAC, static: 00, 01, 10 and 11 give 0.5, 1, 1.5 and 2 times plus or minus 7.5 mV |
 | done | output | Calibration finished and the loop released |
+| overrange | output | Set with done when either search ended on code 000000 or 111111, so the offset may lie beyond its trim range; cleared while en is low |
 
-The input must be quiet during calibration, as it is while a receiver is being enabled, because the input short is a shunt switch. Calibration takes 84 clocks after en rises (1.7 us at 50 MHz).
+The input must be quiet during calibration, as it is while a receiver is being enabled, because the input short is a shunt switch. Calibration takes 114 clocks after en rises (2.3 us at 50 MHz). If clk stops during calibration, the logic holds its state, so the input stays shorted, the loop stays clamped at maximum gain and done stays low until the clock resumes; dropping en restarts calibration.
 
-The subcircuit belvar (spice/belvar.spice, with spice/belvar_analog.spice, spice/vga_core.spice and the leaf cells) takes these ports in the order vdd vss vddd inp inn outp outn vcm vset en clk range1 range0 done. It runs the calibration logic through d_cosim, so the simulation needs build/cosim/sar_cal_cosim.so (`make cosim`), and its model line names that library from $ROOT, which signoff sets to the project's root.
+The subcircuit belvar (spice/belvar.spice, with spice/belvar_analog.spice, spice/vga_core.spice and the leaf cells) takes these ports in the order vdd vss vddd inp inn outp outn vcm vset en clk range1 range0 done overrange. It runs the calibration logic through d_cosim, so the simulation needs build/cosim/sar_cal_cosim.so (`make cosim`), and its model line names that library from $ROOT, which signoff sets to the project's root.
 
 ## Design
 
 Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs, and rsil loads to vss. The zero 1/(Rs Cs) sits on the output pole, so the bandwidth rises by about 1 + gm Rs/2 at the cost of the same factor in gain. Gain control acts on the tail current: a weak-inversion steering pair in gain_ctrl divides a fixed current between the tail mirror and the bleed mirror, and a PMOS bleed into each load supplies what the tail gives up, so the load current and the output common mode stay fixed across gain. The tail current, and so the gain, is exponential in vctl, which keeps the loop gain nearly constant in dB.
 
-The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs. The error OTA has two PMOS pairs on one mirror load: one compares vdp with vdn, the other vset with vss, so the loop settles where the detector's output difference matches the set point. It integrates onto a 21.6 pF loop capacitor.
+The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs, with its lower pair and its quad biased apart so that the lower pair keeps its Vsd at ss_cold. Its output currents flow into det_load, rsil loads with a ripple filter. The set point is a replica squarer of sixteen times the signal squarer's widths and current, drawn as four separate units, which takes a DC differential input of 0.129 vset from rsil dividers and makes the same square law with about half the mismatch. A sine of peak A balances a DC input of A/sqrt(2), so the level is a ratio of resistors times vset over process, supply and temperature. The error OTA has two equal PMOS pairs on one mirror load, the signal detector against the replica, both at the detector's output common mode, and it integrates onto a 12 pF loop capacitor through a switch that is open during calibration.
 
-The trim DAC steers 63 binary-weighted units into one or the other stage 1 source node. A differential current there acts at the input as I Rs/2 whatever the gain, so the trim holds as the loop lowers the gain. During calibration a 360 um NMOS shunts the inputs, strong enough that under a tenth of a mixer offset reaches the input and is trimmed as belvar's own. The StrongARM comparator reads the output polarity through isolation switches during calibration only, and its inputs are held at vss the rest of the time.
+The trim DAC steers 63 binary-weighted units into one or the other stage 1 source node. A differential current there acts at the input as I Rs/2 whatever the gain, so the trim holds as the loop lowers the gain. During calibration a 360 um NMOS shunts the inputs, strong enough that under a tenth of a mixer offset reaches the input and is trimmed as belvar's own. The StrongARM comparator reads the output polarity through isolation switches, and its inputs are held at vss outside calibration.
+
+The detector's own offset, signal against replica with the OTA included, is trimmed after the stage by a second search into a 6-bit DAC in det_load (plus and minus 60 mV in 1.9 mV steps at the detector output), with the input still shorted and the replica's input shorted. The OTA serves as the comparator's preamplifier: each trial holds the OTA's output at mid, 0.9 of the outputs' common mode and the middle of the regulated vctl at every corner, then lets it integrate for a clock, and the same comparator reads it against mid. Half a step is added once calibration ends, which centres the residual.
 
 | Cell | Kind | Function |
 |---|---|---|
@@ -87,23 +91,25 @@ The trim DAC steers 63 binary-weighted units into one or the other stage 1 sourc
 | gain_ctrl | xschem | Steering pair, tail and bleed mirrors, vcm replica |
 | bias_gen | xschem | Constant-gm reference with start-up, off while en is low |
 | trim_dac | xschem, drawn | 6-bit PMOS current DAC with range scaling |
-| detector | xschem | Squaring detector with its own bias |
-| error_ota | xschem | Error amplifier and loop capacitor |
+| squarer | xschem | Signal squarer with its AC coupling, current outputs |
+| replica | xschem | Set-point dividers, replica squarer and its loads, the detector's bias |
+| det_load | xschem | Detector loads, ripple filter and the detector trim DAC |
+| error_ota | xschem | Error amplifier, loop switch and loop capacitor |
 | strongarm | xschem | Comparator with SR latch |
-| cal_switch | xschem | Input short, vctl clamp, comparator isolation and input hold |
+| cal_switch | xschem | Input short, vctl clamp, comparator isolation, OTA reset and input hold |
 | vga_core, belvar_analog | SPICE | Signal path, and the analog top with the logic's drivers on vddd |
 | belvar | SPICE | The IP: belvar_analog with sar_cal through d_cosim, with exactly the ports above |
-| sar_cal | SystemVerilog | Synchroniser, 64-clock wait, six trials, release |
+| sar_cal | SystemVerilog | Synchroniser, 64-clock wait, six stage trials, six detector trials, release |
 
 The full description, with the calibration sequence clock by clock and every row's figures at the four corners, is in doc/datasheet.rst.
 
 ## Model
 
-model/belvar.va is a Verilog-A model of the gain path and the loop for OpenVAF, continuous-time only: each stage's gain law against the tail gates, its zero of Rs Cs with the pole that the degeneration moves, its output pole and its limiting, the detector's square law with its input coupling and two poles, the OTA's transconductance into the loop capacitor, and the pole from vctl to the tail gates. The model bench (benches/model.tcl) takes every parameter from block runs at the corner that signoff sets, with the stages assembled from the leaf cells, and compares the model's chain gain at 100 MHz with belvar's own signal path over the control range. `make model-sweep` runs that bench at the four corners and then the model's dynamic-range sweep from 2 mVpp to 1 Vpp, and records both in runs/model_sweep.md.
+model/belvar.va is a Verilog-A model of the gain path and the loop for OpenVAF, continuous-time only: each stage's gain law against the tail gates, its zero of Rs Cs with the pole that the degeneration moves, its output pole and its limiting, the signal detector's square law with its input coupling and poles, the replica's square law on its DC input, the OTA's transconductance on their difference into the loop capacitor, and the pole from vctl to the tail gates. The model bench (benches/model.tcl) takes every parameter from block runs at the corner that signoff sets, with the stages assembled from the leaf cells: each stage's x and k from the swings of its source nodes and outputs against vctl, the detector's law from a 50 MHz tone and the replica's from a DC sweep of vset. It compares the model's chain gain at 100 MHz with belvar's own signal path at vctl points that no fit used (model_gain), and the model's regulated level at 20, 45 and 100 mVpp, 200 MHz, with the transistors' level found as the level bench finds it (model_level). `make model-sweep` runs that bench at the four corners and then the model's dynamic-range sweep from 2 mVpp to 1 Vpp, and records both in runs/model_sweep.md.
 
 ## Calibration logic
 
-sar_cal has two benches in Icarus, run together as the logic bench (benches/logic.tcl). The self-checking bench (benches/sar_cal_tb.sv) wraps the logic in a model of the analog side, with an input offset, the chain gain, the trim DAC at each range setting and a comparator with its own offset, and checks the code found against the one the DAC's thresholds give, the sequence clock by clock, en dropped in the wait and in the trials, and the reset state while en is low. The reset test (benches/sar_cal_reset_tb.sv) starts every flop unknown with en low and counts unknown outputs. The flow bench (flow/flow.tcl) takes sar_cal through the kit's stock OpenROAD flow in $FLOW_HOME with sg13g2_stdcell, repairing at the slow and fast Liberty corners, stops before the flow's lvs step, and times the routed design at each corner with the flow's parasitics and a 5 percent derate. `make flow` reruns it into build/flow, where flow.log and timing_slow.log and timing_fast.log hold its reports.
+sar_cal has two benches in Icarus, run together as the logic bench (benches/logic.tcl). The self-checking bench (benches/sar_cal_tb.sv) wraps the logic in a model of the analog side, with an input offset, the chain gain, the trim DAC at each range setting, a detector offset with its own DAC, and a comparator with its own offset, and checks both codes found against the ones the DACs' thresholds give, the overrange flag, the sequence of every output clock by clock, en dropped in the wait and in every trial, and the reset state while en is low. The reset test (benches/sar_cal_reset_tb.sv) starts every flop unknown with en low and counts unknown outputs, then raises en with cmp unknown until the comparator first fires and counts unknown outputs through done, with the clock running and with it stopped. The flow bench (flow/flow.tcl) takes sar_cal through the kit's stock OpenROAD flow in $FLOW_HOME with sg13g2_stdcell, repairing at the slow and fast Liberty corners, stops before the flow's lvs step, and times the routed design at each corner with the flow's parasitics and a 5 percent derate, printing setup and hold slack apart. `make flow` reruns it into build/flow, where flow.log and timing_slow.log and timing_fast.log hold its reports.
 
 ## Layout
 
@@ -122,7 +128,7 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, OpenVAF
     make          # netlists, layouts, extraction, the logic library, the model, and the whole circuit at tt with build/plots/system_tt.png
     make test     # tcltest cases, then signoff run on each configuration in signoff/
 
-Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml) and `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells and needs xvfb-run and ImageMagick.
+Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml), `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep) and `make level-samples` (the whole circuit with the level bench's 12 seeds at tt and ss_cold, beside the level bench; a seed draws a different part in each netlist, so they compare as distributions). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells and needs xvfb-run and ImageMagick.
 
 ## Layout of the repository
 
