@@ -13,7 +13,12 @@ vlo lo 0 0
 
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
-vclk clk 0 pulse(0 {vddd} 5n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+* clk feeds only the logic's threshold bridge, so its edges shape nothing analog; 2 ns edges cross
+* the threshold at 5 ns as 0.2 ns edges did, with fewer time points at each. It runs 120 periods, past
+* done at the 115th rising edge, then stops, as the clock may once calibration is over: sar_cal changes
+* no output after done (logic bench), and each edge would cost time points for nothing; power at tt
+* was 5.078 mW either way
+vclk clk 0 pulse(0 {vddd} 4n 2n 2n {0.5/fclk-2n} {1/fclk} 120)
 
 xdut vdd 0 vddd inp inn outp outn vcm vset en clk lo hi done overrange belvar
 

@@ -33,8 +33,10 @@ con outn 0 50f
 * the comparator's output latch is bistable while its clock is low; start it low
 .nodeset v(xdut.cmp_q)=0
 
-* every operating point here needs gmin stepping, so the plain attempt is skipped
-.options noopiter
+* the plain attempt fails on every operating point here, so it is skipped; source stepping, in place of
+* gmin stepping, takes a third of the time and gave the same codes and figures to 0.002 dB and 0.001 mV
+* over the 48 samples of each of the psrr, offset and level benches
+.options noopiter gminsteps=0
 
 .control
 op

@@ -17,8 +17,10 @@ vr0 r0 0 {vddd*range0}
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vddd})
 ren en_s en 1k
 * clk feeds only the logic's threshold bridge, so its edges shape nothing analog; 2 ns edges cross
-* the threshold at 5 ns as 0.2 ns edges did, with fewer time points at each
-vclk clk 0 pulse(0 {vddd} 4n 2n 2n {0.5/fclk-2n} {1/fclk})
+* the threshold at 5 ns as 0.2 ns edges did, with fewer time points at each. It runs 120 periods, past
+* done at the 115th rising edge, then stops, as the clock may once calibration is over: sar_cal changes
+* no output after done (logic bench), and each edge would cost time points for nothing
+vclk clk 0 pulse(0 {vddd} 4n 2n 2n {0.5/fclk-2n} {1/fclk} 120)
 
 xdut vdd 0 vddd inp inn outp outn vcm vset en clk r1 r0 done overrange belvar
 
@@ -45,8 +47,10 @@ vmark mark 0 pwl(0 0 {t_pre} 0 {t_pre+1n} 1 {t_wait_end} 1 {t_wait_end+1n} 0 {t_
 .control
 * ngspice cuts trtol from 7, its default, to 1 wherever there are XSPICE devices. This bench reads
 * settled levels, not a tone: trtol 7 with the 2 ns clock edges took a quarter less time and, over 12
-* samples at ss_cold, moved no code and no offset by more than 0.0002 mV. The system bench, which reads
-* a 200 MHz tone, keeps trtol 1: with 7 its level at tt moved 1.8 percent
+* samples at ss_cold, moved no code and no offset by more than 0.0002 mV, and with the clock stopped
+* after done as well, neither moved over 12 samples at tt and 12 at ss_cold. The system bench keeps
+* trtol 1 and its clock running: with either change its level at tt moved 1 to 2 percent, which is how
+* closely its envelope reads a 200 MHz tone off the time points
 set xtrtol=7
 run
 let half = v(vddd)[0]/2

@@ -114,9 +114,10 @@ Calibration logic
   sar_cal is synthesisable SystemVerilog (33 flops). Its outputs drive the
   analog cells through kit standard cells on vddd. In simulation it runs in
   ngspice through d_cosim with Verilator. It also goes through the kit's stock
-  OpenROAD flow with sg13g2_stdcell (177 cells after synthesis, a 122.7 um
-  square die), where it closes at 50 MHz at the slow (1.08 V, 125 C) and fast
-  (1.32 V, -40 C) Liberty corners with a 5 percent derate.
+  OpenROAD flow with sg13g2_stdcell (186 cells after synthesis, a 123.9 um
+  square die with its inputs on the top edge and its outputs on the bottom),
+  where it closes at 50 MHz at the slow (1.08 V, 125 C) and fast (1.32 V,
+  -40 C) Liberty corners with a 5 percent derate.
 
 Ports
 -----

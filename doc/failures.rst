@@ -83,6 +83,14 @@ Every operating point by gmin stepping
   figures. At ss_cold sample 3 gmin stepping fails as well and both decks reach
   their operating points by source stepping, which makes them the slowest runs
   of their kind (173 s and 109 s in the CI run of the drawn-core revision).
+  The psrr, offset and level decks now skip gmin stepping too (gminsteps=0)
+  and go straight to source stepping, which takes a third of the time: over
+  their 48, 48 and 52 runs, 7 min, 8 min and 16 min of CPU against 21, 26 and
+  23 min in the CI run of revision ffe11e0, with the same codes and figures
+  to 0.002 dB and 0.001 mV. The loop and model benches keep gmin stepping:
+  on the signal path with gain_ctrl alone, source stepping failed at three
+  vctl points at ss_cold and ngspice fell back to a transient operating point
+  (loop bench, development run), which the block runner stops on.
 
 Comparator decisions
   The comparator bench took 45 s a sample with 72 decisions a direction. With
@@ -110,6 +118,30 @@ System run too slow
   the largest step, so the quiet calibration part was computed at 50 ps. With
   a 0.5 ns step argument the solver picks about 80 ps on the 200 MHz tone and
   larger steps elsewhere, which made the run three times faster.
+
+CI over its 30 minutes
+  With the detector search and the level bench, the CI run of revision
+  ffe11e0 took 2028 s (33.8 minutes) on 8 cores: 13,900 CPU seconds of
+  benches, and the flow bench, a single 549 s job started late, ended last.
+  Fixes, each run against that CI run's figures: the psrr, offset and level
+  decks by source stepping (above); the trim bench with trtol 7, 2 ns clock
+  edges and the clock stopped after done, and the power bench with the same
+  clock, which gave the same codes, offsets and power (24 trim samples at tt
+  and ss_cold, power at tt); and the flow's pins moved off the core ring's
+  stacks (below). The system bench keeps its clock and trtol 1: with the
+  clock stopped its regulated level at tt read 96.65 instead of 96.98 mVpp
+  and its spread 0.41 instead of 0.56 dB, with the same codes, because its
+  envelope is the largest swing of the time points in each 5 ns and so moves
+  with their pattern by about 1 percent.
+
+Detailed routing held up by one pin
+  The flow bench took 549 s, 7.5 minutes of it in detailed routing, of which
+  6 minutes went on a single Metal3 spacing violation between the clk pin and
+  a via stack of the core ring (flow bench, CI run of revision ffe11e0). On
+  the left and right edges the ring drops a 5 um stack to the Metal1 rails at
+  every row, beside the Metal3 pin tracks. flow/pins.tcl puts the inputs on
+  the top edge and the outputs on the bottom, on Metal2, and the flow takes
+  1.8 minutes with no violation (``make flow``) and the same slack to 2 ps.
 
 Bias generator
 --------------

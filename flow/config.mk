@@ -12,6 +12,9 @@ export SAR_CAL_SDC = $(SAR_CAL_FLOW)/constraint.sdc
 
 export CORE_UTILIZATION = 40
 
+# inputs on the top edge, outputs on the bottom, clear of the core ring's stacks
+export IO_CONSTRAINTS = $(SAR_CAL_FLOW)/pins.tcl
+
 # repair at both corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
