@@ -10,7 +10,7 @@ detector with a replica squarer fed from vset, so the level is a ratio of
 resistors times vset over process, supply and temperature. Each time the
 block is enabled, two six-bit successive-approximation searches trim the
 first stage's offset and then the detector's, before the loop is released.
-The block draws SUMMARY_POWER mW from 1.2 V at maximum gain.
+The block draws 5.08 mW from 1.2 V at maximum gain.
 
 .. code-block:: text
 
@@ -270,12 +270,12 @@ the loop is still released, and overrange says so.
 Performance
 -----------
 
-The figures below come from the CI run of revision cc8ed8b on a clean clone
+The figures below come from the CI run of revision e10ae03 on a clean clone
 (``make test``, which runs ``signoff run`` on each configuration in signoff/),
 at the four corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with 12
-fixed-seed mismatch samples a corner on the offset, comparator and supply
-rows. The table was written by ``scripts/datasheet_table.tcl`` from that run's
+fixed-seed mismatch samples a corner on the offset, comparator, supply and
+level rows. The table was written by ``scripts/datasheet_table.tcl`` from that run's
 spec/values.csv. Typical is the figure at tt, or the median of its samples.
 A printed row has no limit, and its highest figure stands under Worst and its
 lowest under Best. In the Netlist column, "extracted and schematic" means
@@ -283,7 +283,8 @@ that vga_stage and trim_dac are simulated from their extracted netlists
 (capacitance only) and every other cell from its schematic with estimated
 wire loads. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml,
 signoff/vga_stage.toml and signoff/trim_dac.toml, with every planted fault
-caught.
+caught. The bandwidth's 500 MHz stretch row is missed, 436.7 MHz at ss_hot; a
+stretch row does not gate the verdict, and it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -298,78 +299,78 @@ caught.
    * - Maximum gain at 100 MHz, extracted
      - at least 18
      - 18.79 (ss_cold)
-     - 20.28
+     - 20.27
      - 20.62 (ff_cold)
      - dB
      - extracted and schematic
    * - Bandwidth at maximum gain into the detector, extracted
      - at least 400
-     - 501.3 (ss_hot)
-     - 657.6
-     - 841.8 (ff_cold)
+     - 436.7 (ss_hot)
+     - 568.6
+     - 726 (ff_cold)
      - MHz
      - extracted and schematic
    * - Bandwidth at maximum gain, extracted (stretch)
      - at least 500 (stretch)
-     - 501.3 (ss_hot)
-     - 657.6
-     - 841.8 (ff_cold)
+     - 436.7 (ss_hot)
+     - 568.6
+     - 726 (ff_cold)
      - MHz
      - extracted and schematic
    * - Input-referred noise at 100 MHz, from .noise (stretch)
      - at most 5 (stretch)
-     - 3.436 (ss_hot)
+     - 3.435 (ss_hot)
      - 2.653
      - 2.077 (ff_cold)
      - nV/rtHz
      - extracted and schematic
    * - Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical
      - at most 1
-     - 0.3042 (tt)
-     - 0.3042
-     - 0.3042 (tt)
+     - 0.5615 (tt)
+     - 0.5615
+     - 0.5615 (tt)
      - dB
      - extracted and schematic
    * - Output amplitude spread, 20 to 100 mVpp differential at 200 MHz
      - at most 1
-     - 0.3042 (tt)
-     - 0.3042
-     - 0.1363 (ff_cold)
+     - 0.5615 (tt)
+     - 0.5615
+     - 0.2523 (ff_cold)
      - dB
      - extracted and schematic
    * - Regulated output amplitude, differential (printed)
      - printed
-     - 114.2 (ss_hot)
-     - 104.9
-     - 87.48 (ss_cold)
+     - 97.41 (ff_cold)
+     - 96.98
+     - 95.55 (ss_hot)
      - mVpp
      - extracted and schematic
    * - Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step
      - at most 2
-     - 0.6764 (ss_hot)
-     - 0.3914
-     - 0.2014 (ff_cold)
+     - 0.3364 (ss_hot)
+     - 0.1965
+     - 0.1064 (ff_cold)
      - us
      - extracted and schematic
    * - AGC loop phase margin, loop assembled from transistor block runs at the corner
      - at least 60
-     - 80.01 (ff_cold)
-     - 85.07
-     - 87.22 (ss_hot)
+     - 71.93 (ff_cold)
+     - 82.05
+     - 85.51 (ss_hot)
      - deg
      - extracted and schematic
    * - Input-referred offset after trim, magnitude
      - at most 3
-     - 0.2732 (ff_cold sample 10)
-     - 0.0837
-     - 0.0049 (ss_hot sample 8)
+     - 0.2536 (tt sample 2)
+     - 0.1471
+     - 0.0073 (ss_hot sample 8)
      - mV
      - extracted and schematic
    * - Input-referred offset before trim, magnitude (printed)
      - printed
-     - 2.663 (ff_cold sample 4)
-     - 0.6694
-     - 0.0078 (tt sample 3)
+     - 2.379 (ff_cold sample 4)
+     - 0.591
+     - 0.0077 (tt sample 3)
      - mV
      - extracted and schematic
    * - Comparator offset referred to its input, magnitude
@@ -381,30 +382,30 @@ caught.
      - schematic
    * - Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm
      - at most -30
-     - -36.03 (ss_cold sample 10)
-     - -43.55
-     - -52.59 (ff_cold sample 12)
+     - -35.97 (ss_cold sample 10)
+     - -43.48
+     - -52.65 (ff_cold sample 12)
      - dB
      - extracted and schematic
    * - Power at maximum gain, typical
      - at most 8
-     - 4.776 (tt)
-     - 4.776
-     - 4.776 (tt)
+     - 5.078 (tt)
+     - 5.078
+     - 5.078 (tt)
      - mW
      - extracted and schematic
    * - Constant-gm reference within 2 percent of its final current after en rises
      - at most 1
-     - 0.09371 (ss_hot)
-     - 0.0696
+     - 0.09364 (ss_hot)
+     - 0.06954
      - 0.0525 (ff_cold)
      - us
      - extracted and schematic
    * - Model gain against the transistors at 100 MHz, worst over the control range
      - at most 1
-     - 0.3151 (ff_cold)
-     - 0.1846
-     - 0.1078 (ss_cold)
+     - 0.338 (ff_cold)
+     - 0.1626
+     - 0.1626 (tt)
      - dB
      - model against extracted and schematic
    * - Self-checking bench failures of the calibration logic
@@ -430,31 +431,80 @@ caught.
      - routed layout
    * - Worst setup or hold slack, slow corner, 5 percent derate
      - at least 0
-     - 0.3466 (tt)
-     - 0.3466
-     - 0.3466 (tt)
+     - 0.3428 (tt)
+     - 0.3428
+     - 0.3428 (tt)
      - ns
      - routed layout
    * - Worst setup or hold slack, fast corner, 5 percent derate
      - at least 0
-     - 0.1157 (tt)
-     - 0.1157
-     - 0.1157 (tt)
+     - 0.1126 (tt)
+     - 0.1126
+     - 0.1126 (tt)
      - ns
      - routed layout
    * - Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point
      - at most 3
      - 1.646 (ff_cold sample 6)
-     - 0.3818
-     - 0.03094 (ss_cold sample 12)
+     - 0.3756
+     - 0.02094 (tt sample 4)
      - mV
      - extracted and schematic
    * - Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source
      - at most 10
      - 6.624 (ss_hot)
-     - 3.761
-     - 2.609 (ff_cold)
+     - 3.76
+     - 2.608 (ff_cold)
      - percent
+     - extracted and schematic
+   * - Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst
+     - at most 0.5
+     - 0.1369 (ss_hot)
+     - 0.0822
+     - 0.0822 (tt)
+     - dB
+     - model against extracted and schematic
+   * - Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks
+     - 89.13 to 112.2
+     - 108 (ss_hot sample 8)
+     - 101.3
+     - 100.8 (tt sample 12)
+     - mVpp
+     - schematic
+   * - Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V
+     - at most 6.67
+     - 5.105 (ss_hot, sigma of 12 samples)
+     - 4.385
+     - 2.425 (ss_cold, sigma of 12 samples)
+     - percent
+     - schematic
+   * - Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V
+     - at least 50
+     - 56.33 (ss_hot)
+     - 76.33
+     - 96.09 (ff_cold)
+     - mV
+     - schematic
+   * - Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V
+     - at least 50
+     - 236.8 (ss_hot)
+     - 361.9
+     - 486.4 (ff_cold)
+     - mV
+     - schematic
+   * - Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp
+     - 89.13 to 112.2
+     - 95.55 (ss_hot)
+     - 96.98
+     - 97.41 (ff_cold)
+     - mVpp
+     - extracted and schematic
+   * - Level at vset 0.30 V against 0.15 V, departure from proportional
+     - -0.5 to 0.5
+     - 0.2864 (ff_cold)
+     - 0.2475
+     - 0.0854 (ss_cold)
+     - dB
      - extracted and schematic
 
 The drawn cells are also judged alone, in their own configurations, on their
@@ -492,7 +542,8 @@ The level bench (benches/level.sp) runs the signal squarer, the replica,
 det_load and the error OTA with bias_gen, on 12 fixed-seed mismatch samples
 at each corner: the detector search as calibration runs it, then the tone
 level at 200 MHz at which the OTA balances. Its rows in the table above are
-level_trimmed and detector_offset. ``make level-samples`` runs the whole
+the regulated level after the detector trim and the detector offset after
+trim. ``make level-samples`` runs the whole
 circuit, calibration and loop, with the same 12 seeds at tt and ss_cold, and
 the level bench beside it (runs/level_system.md, extracted stage and dac,
 other cells schematic). The kit draws each device's mismatch in netlist
@@ -550,7 +601,7 @@ Figures
 
    Signal path at maximum gain, loaded by the detector and 50 fF a side, with
    the input common mode 30 mV below vcm, at the four corners. ac bench of the
-   CI run of revision cc8ed8b, extracted and schematic.
+   CI run of revision e10ae03, extracted and schematic.
 
 .. figure:: model_gain_tt.png
 
@@ -568,15 +619,21 @@ Figures
 .. figure:: system_tt.png
 
    Whole circuit with the calibration logic at tt: calibration with the input
-   quiet until done at 1.77 us, then 200 MHz at 20, 100 and 45 mVpp. The
+   quiet until done at 2.29 us, then 200 MHz at 20, 100 and 45 mVpp. The
    upper trace is outp - outn and the lower one vctl. system bench of the CI
-   run of revision cc8ed8b, extracted and schematic.
+   run of revision e10ae03, extracted and schematic.
 
 .. figure:: offset_trim.png
 
    Input-referred offset magnitude before and after calibration over the 12
    mismatch samples at each corner. trim bench of the CI run of revision
-   cc8ed8b, extracted and schematic.
+   e10ae03, extracted and schematic.
+
+.. figure:: level_trim.png
+
+   Regulated level at vset 0.25 V after the detector trim over the 12
+   mismatch samples at each corner, with the window of 1 dB about 100 mVpp.
+   level bench of the CI run of revision e10ae03, schematic.
 
 .. figure:: vga_stage_layout.png
 
@@ -714,7 +771,8 @@ These items of signoff/pending are not met or not covered by a row. Each is
 printed in every CI run.
 
 - The 500 MHz bandwidth stretch row, now read 3 dB below the passband, is not
-  met: BW_STRETCH_FIGURE. The 400 MHz row holds.
+  met: 436.7 MHz at ss_hot (ac bench, CI run of revision e10ae03, extracted
+  and schematic). The 400 MHz row holds.
 - At ss transistors with bcs resistors and capacitors, -20 C and 1.08 V, the
   gain at 100 MHz was 17.43 dB, under the 18 dB limit (``make crossed``,
   runs/crossed_belvar.md, extracted and schematic, recorded before the set

@@ -132,7 +132,11 @@ CI over its 30 minutes
   clock stopped its regulated level at tt read 96.65 instead of 96.98 mVpp
   and its spread 0.41 instead of 0.56 dB, with the same codes, because its
   envelope is the largest swing of the time points in each 5 ns and so moves
-  with their pattern by about 1 percent.
+  with their pattern by about 1 percent. The CI run of revision e10ae03 took
+  1768 s: 12,400 CPU seconds of benches, and the system bench, 570 to 578 s a
+  corner, the longest; its system bench ran 15 percent slower than in the
+  run of ffe11e0 with the same deck, so the margin under 30 minutes is within
+  what the machine's speed moves.
 
 Detailed routing held up by one pin
   The flow bench took 549 s, 7.5 minutes of it in detailed routing, of which

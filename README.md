@@ -23,37 +23,44 @@ belvar is the baseband variable-gain amplifier, with automatic gain control, for
 
 ## Results
 
-The table is spec/table.md of the CI run of revision cc8ed8b on a clean clone (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator and supply rows). vga_stage and trim_dac are drawn, and every analog bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The model row compares the Verilog-A model with those netlists, the logic rows are RTL in Icarus, and the flow rows are the routed sar_cal. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml, and the drawn cells' own configurations end SIGNOFF PASS too: stage gain at 100 MHz at least 10.01 dB (limit 9 dB, ss_hot) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner). Items that no row holds yet, such as the crossed corners, stay in signoff/pending and are described in the datasheet.
+The table is spec/table.md of the CI run of revision e10ae03 on a clean clone (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator, supply and level rows). vga_stage and trim_dac are drawn, and every analog bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The level bench runs the squarers, det_load and the error OTA from their schematics, the model rows compare the Verilog-A model with the transistor netlists, the logic rows are RTL in Icarus, and the flow rows are the routed sar_cal. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml, and the drawn cells' own configurations end SIGNOFF PASS too: stage gain at 100 MHz at least 10.01 dB (limit 9 dB, ss_hot) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner). The bandwidth's 500 MHz stretch row is missed, 436.7 MHz at ss_hot now that the bandwidth is read from the passband; a stretch row does not gate the verdict, and it stands in signoff/pending with the other open items, such as the crossed corners, which the datasheet describes. The run took 1768 s on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 100 MHz, extracted | at least 18 | 18.794 | dB | ss_cold | 18.794 | 20.618 | met on the schematic |
-| Bandwidth at maximum gain into the detector, extracted | at least 400 | 501.32 | MHz | ss_hot | 501.32 | 841.82 | met on the schematic |
-| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 501.32 | MHz | ss_hot | 501.32 | 841.82 | met on the schematic (stretch) |
-| Input-referred noise at 100 MHz, from .noise (stretch) | at most 5 | 3.4357 | nV/rtHz | ss_hot | 2.0774 | 3.4357 | met on the schematic (stretch) |
-| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.3042 | dB | tt | 0.3042 | 0.3042 | met on the schematic |
-| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.3042 | dB | tt | 0.1363 | 0.3042 | met on the schematic |
-| Regulated output amplitude, differential (printed) | no limit | 104.92 | mVpp | tt | 87.476 | 114.21 | measured on the schematic (stretch) |
-| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.6764 | us | ss_hot | 0.2014 | 0.6764 | met on the schematic |
-| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 80.01 | deg | ff_cold | 80.01 | 87.22 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 3 | 0.2732 | mV | ff_cold sample 10 | 0.0049 | 0.2732 | met on the schematic |
-| Input-referred offset before trim, magnitude (printed) | no limit | 0.1906 | mV | tt sample 1 | 0.0078 | 2.6631 | measured on the schematic (stretch) |
+| Maximum gain at 100 MHz, extracted | at least 18 | 18.789 | dB | ss_cold | 18.789 | 20.622 | met on the schematic |
+| Bandwidth at maximum gain into the detector, extracted | at least 400 | 436.66 | MHz | ss_hot | 436.66 | 725.95 | met on the schematic |
+| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 436.66 | MHz | ss_hot | 436.66 | 725.95 | missed on the schematic (stretch) |
+| Input-referred noise at 100 MHz, from .noise (stretch) | at most 5 | 3.4349 | nV/rtHz | ss_hot | 2.0771 | 3.4349 | met on the schematic (stretch) |
+| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.5615 | dB | tt | 0.5615 | 0.5615 | met on the schematic |
+| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.5615 | dB | tt | 0.2523 | 0.5615 | met on the schematic |
+| Regulated output amplitude, differential (printed) | no limit | 96.98 | mVpp | tt | 95.552 | 97.413 | measured on the schematic (stretch) |
+| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.3364 | us | ss_hot | 0.1064 | 0.3364 | met on the schematic |
+| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 71.93 | deg | ff_cold | 71.93 | 85.51 | met on the schematic |
+| Input-referred offset after trim, magnitude | at most 3 | 0.2536 | mV | tt sample 2 | 0.0073 | 0.2536 | met on the schematic |
+| Input-referred offset before trim, magnitude (printed) | no limit | 0.1673 | mV | tt sample 1 | 0.0077 | 2.3787 | measured on the schematic (stretch) |
 | Comparator offset referred to its input, magnitude | at most 1.5 | 1.0667 | mV | ff_cold sample 7 | 0 | 1.0667 | met on the schematic |
-| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -36.027 | dB | ss_cold sample 10 | -52.587 | -36.027 | met on the schematic |
-| Power at maximum gain, typical | at most 8 | 4.7762 | mW | tt | 4.7762 | 4.7762 | met on the schematic |
-| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.093712 | us | ss_hot | 0.0525 | 0.093712 | met on the schematic |
-| Model gain against the transistors at 100 MHz, worst over the control range | at most 1 | 0.3151 | dB | ff_cold | 0.1078 | 0.3151 | met on the schematic |
+| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -35.967 | dB | ss_cold sample 10 | -52.655 | -35.967 | met on the schematic |
+| Power at maximum gain, typical | at most 8 | 5.0782 | mW | tt | 5.0782 | 5.0782 | met on the schematic |
+| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.093642 | us | ss_hot | 0.0525 | 0.093642 | met on the schematic |
+| Model gain against the transistors at 100 MHz, worst over the control range | at most 1 | 0.338 | dB | ff_cold | 0.1626 | 0.338 | met on the schematic |
 | Self-checking bench failures of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup or hold slack, slow corner, 5 percent derate | at least 0 | 0.3466 | ns | tt | 0.3466 | 0.3466 | met |
-| Worst setup or hold slack, fast corner, 5 percent derate | at least 0 | 0.1157 | ns | tt | 0.1157 | 0.1157 | met |
-| Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 1.6459 | mV | ff_cold sample 6 | 0.03094 | 1.6459 | met on the schematic |
-| Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source | at most 10 | 6.6244 | percent | ss_hot | 2.6086 | 6.6244 | met on the schematic |
+| Worst setup or hold slack, slow corner, 5 percent derate | at least 0 | 0.3428 | ns | tt | 0.3428 | 0.3428 | met |
+| Worst setup or hold slack, fast corner, 5 percent derate | at least 0 | 0.1126 | ns | tt | 0.1126 | 0.1126 | met |
+| Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 1.6458 | mV | ff_cold sample 6 | 0.020938 | 1.6458 | met on the schematic |
+| Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source | at most 10 | 6.6236 | percent | ss_hot | 2.6084 | 6.6236 | met on the schematic |
+| Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst | at most 0.5 | 0.1369 | dB | ss_hot | 0.0822 | 0.1369 | met on the schematic |
+| Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks | at least 89.13, at most 112.2 | 107.99 | mVpp | ss_hot sample 8 | 94.198 | 107.99 | met on the schematic |
+| Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V | at most 6.67 | 5.105 | percent | ss_hot, sigma of 12 samples | 2.4245 | 5.105 | met on the schematic |
+| Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V | at least 50 | 56.327 | mV | ss_hot | 56.327 | 96.092 | met on the schematic |
+| Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V | at least 50 | 236.8 | mV | ss_hot | 236.8 | 486.41 | met on the schematic |
+| Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp | at least 89.13, at most 112.2 | 95.552 | mVpp | ss_hot | 95.552 | 97.413 | met on the schematic |
+| Level at vset 0.30 V against 0.15 V, departure from proportional | at least -0.5, at most 0.5 | 0.2864 | dB | ff_cold | 0.0854 | 0.2864 | met on the schematic |
 
 ![Output and vctl of the system bench at tt](doc/system_tt.png)
 
-Output difference and vctl of the system bench at tt in the same run (extracted stages and dac, other cells schematic): calibration with the input quiet until done at 1.77 us, then 200 MHz at 20, 100 and 45 mVpp. The datasheet, doc/datasheet.rst, has the frequency response at the corners, the model against the transistors, the model's dynamic-range sweep and the offsets before and after calibration.
+Output difference and vctl of the system bench at tt in the same run (extracted stages and dac, other cells schematic): calibration with the input quiet until done at 2.29 us, then 200 MHz at 20, 100 and 45 mVpp. The datasheet, doc/datasheet.rst, has the frequency response at the corners, the model against the transistors, the model's dynamic-range sweep, the offsets before and after calibration and the level after the detector trim.
 
 ## Ports
 
