@@ -543,7 +543,9 @@ det_load and the error OTA with bias_gen, on 12 fixed-seed mismatch samples
 at each corner: the detector search as calibration runs it, then the tone
 level at 200 MHz at which the OTA balances. Its rows in the table above are
 the regulated level after the detector trim and the detector offset after
-trim. ``make level-samples`` runs the whole
+trim. A search that ends at code 000000 or 111111, a balance outside the
+three tone levels, or an operating point that ngspice reached only by its
+transient fallback fails the sample instead of giving a figure. ``make level-samples`` runs the whole
 circuit, calibration and loop, with the same 12 seeds at tt and ss_cold, and
 the level bench beside it (runs/level_system.md, extracted stage and dac,
 other cells schematic). The kit draws each device's mismatch in netlist

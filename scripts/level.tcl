@@ -2,6 +2,19 @@
 # output current crosses zero, from the tone's three levels
 source [file join [file dirname [info script]] measure.tcl]
 
+# an operating point that ngspice reached only by its transient fallback is not the bench's: the
+# search's decisions and the replica's balance would rest on it
+set log [file join $env(SIGNOFF_DIR) run.log]
+if {![file readable $log]} {
+    error "cannot read $log"
+}
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {[regexp -line {^.*Transient op started.*$} $text line]} {
+    error "an operating point fell back to a transient run ('[string trim $line]' in run.log), so the search and the balance are not the bench's"
+}
+
 set search [measure::read_table [file join $env(SIGNOFF_DIR) search.dat]]
 set code [lindex [measure::column $search search_code] 0]
 if {$code <= 0 || $code >= 63} {

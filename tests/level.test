@@ -24,10 +24,13 @@ proc level_figures {folder} {
     return $result
 }
 
-proc write_search {folder code} {
+proc write_search {folder code {log "Note: Starting source stepping\nNote: Source stepping completed"}} {
     set channel [open [file join $folder search.dat] w]
     puts $channel " a               search_code"
     puts $channel " 1.00000000e+00  $code"
+    close $channel
+    set channel [open [file join $folder run.log] w]
+    puts $channel $log
     close $channel
 }
 
@@ -127,6 +130,9 @@ test level-9 {a garbled search file fails} -setup {
     puts $channel " a               search_code"
     puts $channel " 1.00000000e+00  3O"
     close $channel
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Note: Starting source stepping"
+    close $channel
     write_level $folder {0.08 0.1 0.12} 0.096 1e-3
 } -body {
     level_figures $folder
@@ -151,6 +157,23 @@ test zero-4 {no crossing fails} -body {
 test zero-5 {unequal lists fail} -body {
     measure::zero_crossing {1 2 3} {1 2}
 } -returnCodes error -match glob -result {*two equal lists*}
+
+test level-10 {an operating point reached by the transient fallback fails} -setup {
+    set folder [makeDirectory level10]
+    write_search $folder 30 "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"
+    write_level $folder {0.08 0.1 0.12} 0.096 1e-3
+} -body {
+    level_figures $folder
+} -returnCodes error -match glob -result {*fell back to a transient run ('Note: Transient op started' in run.log)*}
+
+test level-11 {a missing run log fails} -setup {
+    set folder [makeDirectory level11]
+    write_search $folder 30
+    file delete [file join $folder run.log]
+    write_level $folder {0.08 0.1 0.12} 0.096 1e-3
+} -body {
+    level_figures $folder
+} -returnCodes error -match glob -result {*cannot read*run.log*}
 
 # run folders of both benches, one sample each
 proc write_runs {folder system_code system_level block_code block_level} {
