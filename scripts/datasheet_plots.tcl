@@ -11,59 +11,52 @@ if {$data eq ""} {
 set corners {tt ss_hot ss_cold ff_cold}
 file mkdir $data
 
-# offsets by corner and sample: before and after trim
+# the sampled rows' figures by corner and sample: offsets before and after trim, levels
 set values [file join $run spec values.csv]
 if {![file readable $values]} {
     error "cannot read $values"
 }
 set channel [open $values r]
 gets $channel header
-set offsets [dict create]
-set levels [dict create]
+set samples [dict create]
 while {[gets $channel line] >= 0} {
     lassign [csv::split $line] row where value
-    if {$row in {offset_pretrim offset_trimmed} && [regexp {^(\w+) sample (\d+)$} $where -> corner sample]} {
-        dict set offsets $corner $sample $row $value
-    }
-    if {$row eq "level_trimmed" && [regexp {^(\w+) sample (\d+)$} $where -> corner sample]} {
-        dict set levels $corner $sample $value
+    if {$row in {offset_pretrim offset_trimmed level_trimmed} && [regexp {^(\w+) sample (\d+)$} $where -> corner sample]} {
+        dict set samples $corner $sample $row $value
     }
 }
 close $channel
 
-# levels at vset 0.25 V after the detector trim, by corner and sample
-set channel [open [file join $data levels.dat] w]
-set index 0
-foreach corner $corners {
-    if {![dict exists $levels $corner]} {
-        error "$values has no levels at $corner"
-    }
-    foreach sample [lsort -integer [dict keys [dict get $levels $corner]]] {
-        incr index
-        puts $channel "$index [dict get $levels $corner $sample] $corner"
-    }
-    puts $channel ""
-    puts $channel ""
-}
-close $channel
-set channel [open [file join $data offsets.dat] w]
-set index 0
-foreach corner $corners {
-    if {![dict exists $offsets $corner]} {
-        error "$values has no offsets at $corner"
-    }
-    foreach sample [lsort -integer [dict keys [dict get $offsets $corner]]] {
-        set pair [dict get $offsets $corner $sample]
-        if {![dict exists $pair offset_pretrim] || ![dict exists $pair offset_trimmed]} {
-            error "$values lacks an offset of $corner sample $sample"
+# one line a sample, numbered across the corners, with the figures of the given rows and its corner;
+# a blank pair of lines between corners, so that gnuplot can tell them apart
+proc write_samples {path rows noun} {
+    global samples corners values
+    set channel [open $path w]
+    set index 0
+    foreach corner $corners {
+        if {![dict exists $samples $corner]} {
+            error "$values has no ${noun}s at $corner"
         }
-        incr index
-        puts $channel "$index [dict get $pair offset_pretrim] [dict get $pair offset_trimmed] $corner"
+        foreach sample [lsort -integer [dict keys [dict get $samples $corner]]] {
+            set figures [dict get $samples $corner $sample]
+            set line [incr index]
+            foreach row $rows {
+                if {![dict exists $figures $row]} {
+                    error "$values lacks $row of $corner sample $sample"
+                }
+                append line " [dict get $figures $row]"
+            }
+            puts $channel "$line $corner"
+        }
+        puts $channel ""
+        puts $channel ""
     }
-    puts $channel ""
-    puts $channel ""
+    close $channel
 }
-close $channel
+
+# levels at vset 0.25 V after the detector trim, and offsets before and after trim
+write_samples [file join $data levels.dat] {level_trimmed} level
+write_samples [file join $data offsets.dat] {offset_pretrim offset_trimmed} offset
 
 # the signal path's response at each corner, input common mode at vcm - 30 mV
 foreach corner $corners {

@@ -3,6 +3,7 @@
 # in the order of the netlist, so one seed is a different part in each bench: the two are compared
 # as distributions at each corner, and the sample rows are listed side by side, not differenced
 package require Tcl 8.6
+package require math::statistics
 
 namespace eval compare {}
 
@@ -75,17 +76,8 @@ proc compare::statistics {values} {
     if {$count < 2} {
         error "$count samples, expected two or more"
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    set sorted [lsort -real $values]
-    return [list [lindex $sorted 0] [lindex $sorted end] $mean [expr {sqrt($squares / ($count - 1))}]]
+    lassign [math::statistics::basic-stats $values] mean least greatest number sigma
+    return [list $least $greatest $mean $sigma]
 }
 
 # each corner's level in each bench: the nominal run, then its samples as a distribution, and the
