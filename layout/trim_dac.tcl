@@ -293,19 +293,47 @@ dict for {bit place} $steer {
     hline metal4 [expr {[dict get $strap_x n$bit] - 0.2}] $source_end $y_source 0.4
     via 3 [dict get $strap_x n$bit] $y_source
 
+    # Each bit line reaches its gate over a short Metal4 bridge under the
+    # source line. The Metal3 run from the cell edge is over the kit's antenna
+    # ratio on the small switch gates, and the bridge keeps it off the gate
+    # until Metal4 is etched.
     set y_gate [expr {$y + $half + 0.65}]
+    set bridge_top [expr {$y_source - 0.8}]
+    set bridge_bottom [expr {$y_source - 2.4}]
     foreach {pin x_pin side} [list bb$bit [expr {109.0 - $bit}] -1 b$bit [expr {119.0 + $bit}] 1] {
         set x_gate [expr {$steer_x + $side * 0.255}]
         rect metal1 [expr {$x_gate - 0.13}] [expr {$y + $half + 0.14}] [expr {$x_gate + 0.13}] [expr {$y_gate + 0.15}]
         hline metal1 $x_pin [expr {$x_gate - $side * 0.13}] $y_gate 0.3
         stack 1 3 $x_pin $y_gate
-        vline metal3 $x_pin 0.0 [expr {$y_gate + 0.2}] 0.4
+        vline metal3 $x_pin [expr {$bridge_top - 0.2}] [expr {$y_gate + 0.2}] 0.4
+        via 3 $x_pin $bridge_top
+        vline metal4 $x_pin $bridge_bottom $bridge_top 0.4
+        via 3 $x_pin $bridge_bottom
+        vline metal3 $x_pin 0.0 [expr {$bridge_bottom + 0.2}] 0.4
         dict set pins $pin $x_pin
     }
 }
 set steer_top [expr {[lindex [dict get $steer 5] 0] + 0.3}]
 vline metal3 $iup_x 0.0 $steer_top 0.6
 vline metal3 $idn_x 0.0 $steer_top 0.6
+
+# supply rails along the top and bottom edges
+#
+# vdd carries the whole array current, 0.26 mA at range 01 and ff_cold in the
+# dac bench and twice that at range 11, against 2.4 mA for 1.2 um of Metal3.
+# vss carries only the nmos mirror, under 0.1 mA, and runs on Metal2 so that
+# the Metal3 pins cross it.
+set cell_left 0.5
+set cell_right [expr {$steer_x + 12.5}]
+set cell_top [expr {$top_tap + 1.0}]
+set vdd_rail [list $cell_left [expr {$cell_top - 1.2}] $cell_right $cell_top]
+set vss_rail [list $cell_left 0.0 $cell_right 1.2]
+rect metal3 {*}$vdd_rail
+vline metal3 [dict get $strap_x vdd] $top_tap $cell_top 1.2
+rect metal2 {*}$vss_rail
+for {set x 2.0} {$x < $ptap_right} {set x [expr {$x + 10.0}]} {
+    via 1 $x [expr {$nmos_y - 4.0}]
+}
 
 # ports, in the schematic's order
 dict set pins idac [dict get $ref_nets idac]
@@ -317,13 +345,14 @@ set index 1
 foreach pin {vdd vss idac r0 r1 b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 iup idn} {
     switch $pin {
         vdd {
-            set x [dict get $strap_x vdd]
-            box values [snap [expr {$x - 0.5}]]um [snap [expr {$top_tap - 1.0}]]um [snap [expr {$x + 0.5}]]um [snap $top_tap]um
+            lassign $vdd_rail x1 y1 x2 y2
+            box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
             label $pin c metal3
         }
         vss {
-            box values 2.0um [snap [expr {$nmos_y - 4.2}]]um 4.0um [snap [expr {$nmos_y - 3.8}]]um
-            label $pin c metal1
+            lassign $vss_rail x1 y1 x2 y2
+            box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+            label $pin c metal2
         }
         default {
             set x [dict get $pins $pin]
