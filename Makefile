@@ -15,12 +15,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 comma := ,
 JOBS ?= $(shell nproc)
-CROSSED := ff_hot_low,ss_cold_high,ss_cold_fastrc,ff_hot_slowrc,sf_cold,fs_hot
+CROSSED := ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc,ff_hot_slowrc,sf_cold,fs_hot,ff_hot_low,ss_cold_high
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 EXTRACTED := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell)_pex.spice)
 
-.PHONY: all netlists layout pex layout-png cosim model system test signoff clean records datasheet-plots
-.PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac model-sweep level-samples
+.PHONY: all netlists layout pex layout-png antenna cosim model system test signoff clean records datasheet-plots
+.PHONY: comparator-300 trim-agc-point dac-range11 crossed crossed-belvar crossed-vga_stage crossed-trim_dac model-sweep level-samples stage-rc
 .DELETE_ON_ERROR:
 
 all: netlists layout pex cosim model system
@@ -50,6 +50,10 @@ build/layout/%_pex.spice: build/layout/%.gds build/xschem/$$(notdir $$*).spice s
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/pex_extract.tcl < /dev/null > extract.log 2>&1
 	@test -s $(@D)/$(notdir $*)_magic.spice || { echo "magic extracted nothing from $(notdir $*)"; tail -20 $(@D)/extract.log; exit 1; }
 	tclsh scripts/pex.tcl $(@D)/$(notdir $*)_magic.spice build/xschem/$(notdir $*).spice $(notdir $*) $@
+
+# the kit's antenna deck on every drawn cell, since signoff runs no antenna rules for kind analog
+antenna: layout
+	tclsh scripts/antenna.tcl -out build/antenna $(LAYOUTS)
 
 # pictures of the drawn cells for the datasheet; magic takes its layer colours from a display, so it runs under xvfb
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
@@ -96,7 +100,7 @@ datasheet-plots:
 	gnuplot -e "data='$(DATASHEET_RUN)/spec/system/tt/system.dat'; output='doc/system_tt.png'" scripts/system_plot.gp
 
 # the drawn cells' own configurations are short and mostly single-threaded, so they run beside belvar
-test: netlists layout pex cosim model
+test: netlists layout pex antenna cosim model
 	tclsh tests/all.tcl
 	@mkdir -p build/test
 	@for config in $(SIDE_CONFIGS); do \
@@ -122,7 +126,7 @@ define record
 	@test "$$(cat build/runs/$(1).status)" = 0
 endef
 
-records: comparator-300 trim-agc-point dac-range11 crossed model-sweep level-samples
+records: comparator-300 trim-agc-point dac-range11 crossed model-sweep level-samples stage-rc
 
 comparator-300: netlists
 	$(call record,comparator_300,signoff/belvar.toml comparator --corner tt --samples 300,Comparator offset with 300 samples at tt,$@)
@@ -133,6 +137,12 @@ trim-agc-point: netlists layout pex cosim
 dac-range11: netlists layout pex cosim
 	$(call record,dac_range11_ac,signoff/belvar.toml ac --corner ss_cold --at range1=1 --at range0=1 --at code=0$(comma)63,Signal path at range 11 and both code ends at ss_cold,$@)
 	$(call record,dac_range11_trim,signoff/belvar.toml trim --corner ss_cold --at range1=1 --at range0=1,Calibration at range 11 at ss_cold,$@)
+
+# the stage with Magic's resistance network against the capacitance-only netlist, so that the wiring is measured
+stage-rc: netlists layout
+	$(call record,stage_c,signoff/vga_stage.toml stage --corner tt$(comma)ss_cold,Gain stage on the capacitance-only extraction at tt and ss_cold,$@)
+	$(call record,stage_rc,runs/vga_stage_rc.toml stage --corner tt$(comma)ss_cold,Gain stage on Magic's resistance and capacitance extraction at tt and ss_cold,$@)
+	{ echo; echo '## Against the capacitance-only extraction'; echo; cat build/runs/stage_c/spec/table.md; } >> runs/stage_rc.md
 
 # the whole circuit on the level bench's mismatch samples, and the two levels side by side
 level-samples: netlists layout pex cosim

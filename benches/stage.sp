@@ -13,7 +13,7 @@ xdr vtail cm dx dx sg13_lv_pmos w=40u l=0.13u ng=4 m=1
 ftail vtail 0 vrep {-1/7}
 
 * bleed diode, one seventh of a bleed, nearly off at maximum gain
-xdb vbleed vbleed vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=1
+xdb vbleed vbleed vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
 ibleed vbleed 0 1u
 
 * stage under test and the next stage as its load, both with their tail share on

@@ -58,7 +58,7 @@ proc blocks::run {name body} {
     foreach file $header {
         puts $channel ".include $file"
     }
-    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
+    puts $channel ".options method=gear reltol=1e-4"
     puts $channel $body
     puts $channel ".end"
     close $channel

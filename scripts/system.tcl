@@ -14,6 +14,7 @@ if {[llength $pieces] != 3} {
 }
 
 set levels {}
+set modes {}
 foreach piece $pieces {
     lassign $piece amp start stop
     set from [expr {$stop - 0.3e-6}]
@@ -22,11 +23,12 @@ foreach piece $pieces {
     set cm 0
     set count 0
     foreach t $times v $vcmo {
-        if {$t >= $from && $t <= $stop} {
+        if {$t >= $from && $t < $stop} {
             set cm [expr {$cm + $v}]
             incr count
         }
     }
+    lappend modes [expr {$cm / $count}]
     puts [format "input %.0f mVpp: output %.2f mVpp, common mode %.4f V" \
         [expr {$amp * 1e3}] [expr {$level * 1e3}] [expr {$cm / $count}]]
 }
@@ -52,3 +54,5 @@ puts [format "overshoot_pct = %.3f" [expr {100.0 * ($peak / $final - 1.0)}]]
 puts [format "spread_db = %.4f" [measure::spread_db $levels]]
 puts [format "level_mvpp = %.3f" [expr {1e3 * ([tcl::mathop::+ {*}$levels] / [llength $levels])}]]
 puts [format "settle_us = %.4f" [expr {$settle * 1e6}]]
+puts [format "vcmo_min_v = %.4f" [tcl::mathfunc::min {*}$modes]]
+puts [format "vcmo_max_v = %.4f" [tcl::mathfunc::max {*}$modes]]

@@ -25,16 +25,17 @@ proc figures {script folder} {
 
 # a 200 MHz tone whose envelope steps through the three levels; after the step to the
 # 100 mVpp input it overshoots by ratio and decays with tau
-proc write_system {path levels ratio tau} {
+proc write_system {path levels ratio tau {modes {0.33 0.33 0.33}}} {
     set channel [open $path w]
     puts $channel "time vout vcmo amp vctl"
-    set segments [list {0 2e-6 0} [list 2e-6 3.5e-6 0.02 [lindex $levels 0]] \
-        [list 3.5e-6 5e-6 0.1 [lindex $levels 1]] [list 5e-6 6.2e-6 0.045 [lindex $levels 2]]]
+    set segments [list {0 2e-6 0 0 0.33} [list 2e-6 3.5e-6 0.02 [lindex $levels 0] [lindex $modes 0]] \
+        [list 3.5e-6 5e-6 0.1 [lindex $levels 1] [lindex $modes 1]] \
+        [list 5e-6 6.2e-6 0.045 [lindex $levels 2] [lindex $modes 2]]]
     set step 0.25e-9
     for {set i 0} {$i * $step <= 6.2e-6} {incr i} {
         set t [expr {$i * $step}]
         foreach segment $segments {
-            lassign $segment from to amp level
+            lassign $segment from to amp level mode
             if {$t >= $from && $t < $to} {
                 break
             }
@@ -48,10 +49,20 @@ proc write_system {path levels ratio tau} {
             }
         }
         set vout [expr {$envelope / 2 * sin(2 * acos(-1) * 200e6 * $t)}]
-        puts $channel [format "%.6e %.6e 0.33 %g 0.3" $t $vout $amp]
+        puts $channel [format "%.6e %.6e %g %g 0.3" $t $vout $mode $amp]
     }
     close $channel
 }
+
+test system-cm {the output common mode is read over each level's last 0.3 us} -setup {
+    set folder [makeDirectory system_cm]
+    write_system [file join $folder system.dat] {0.1 0.1 0.1} 0.0 100e-9 {0.32 0.40 0.345}
+} -body {
+    set figures [figures system.tcl $folder]
+    list [dict get $figures vcmo_min_v] [dict get $figures vcmo_max_v]
+} -cleanup {
+    removeDirectory system_cm
+} -result {0.3200 0.4000}
 
 test system-1 {levels 98, 100 and 102 mVpp give a spread of 0.35 dB} -setup {
     set folder [makeDirectory system1]
