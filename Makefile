@@ -55,15 +55,14 @@ build/layout/%_pex.spice: build/layout/%.gds build/xschem/$$(notdir $$*).spice s
 antenna: layout
 	tclsh scripts/antenna.tcl -out build/antenna $(LAYOUTS)
 
-# pictures of the drawn cells for the datasheet; magic takes its layer colours from a display, so it runs under xvfb
+# pictures of the drawn cells for the datasheet, in the kit's layer colours
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 
-doc/%_layout.png: build/layout/$$*/$$*.gds scripts/layout_plot.tcl
+doc/%_layout.png: build/layout/$$*/$$*.gds scripts/layout_plot.py
 	@mkdir -p build/plots
-	cd build/plots && LAYOUT_GDS=$(CURDIR)/$< LAYOUT_CELL=$* \
-	  xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/layout_plot.tcl < /dev/null > $*_plot.log 2>&1
-	@test -s build/plots/$*.pnm || { echo "magic wrote no picture of $*"; tail -20 build/plots/$*_plot.log; exit 1; }
-	convert build/plots/$*.pnm -resize 640x640 -colors 32 PNG8:$@
+	klayout -b -r scripts/layout_plot.py -rd gds=$(CURDIR)/$< -rd png=$(CURDIR)/build/plots/$*.png -rd pdk=$(PDK_ROOT) > build/plots/$*_plot.log 2>&1
+	@test -s build/plots/$*.png || { echo "klayout drew no picture of $*"; tail -20 build/plots/$*_plot.log; exit 1; }
+	convert build/plots/$*.png -resize 640x640 -colors 32 PNG8:$@
 
 cosim: $(COSIM)
 

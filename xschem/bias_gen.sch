@@ -14,114 +14,114 @@ C {opin.sym} -600 -120 0 0 {name=p7 lab=idac}
 T {lv MOS junction areas come from w and ng (as = ad = 0), so ng is the finger count} -600 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=pg}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=p1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=pg}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2_1 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=rs}
-C {lab_pin.sym} 220 30 0 0 {name=l6 lab=ng}
+C {lab_pin.sym} 220 30 0 0 {name=l6 lab=p2}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=pg}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MP2_2 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l9 lab=rs}
-C {lab_pin.sym} 340 30 0 0 {name=l10 lab=ng}
+C {lab_pin.sym} 340 30 0 0 {name=l10 lab=p2}
 C {lab_pin.sym} 300 0 0 0 {name=l11 lab=pg}
 C {lab_pin.sym} 340 0 0 0 {name=l12 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=MP2_3 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 0 {name=l13 lab=rs}
-C {lab_pin.sym} 460 30 0 0 {name=l14 lab=ng}
+C {lab_pin.sym} 460 30 0 0 {name=l14 lab=p2}
 C {lab_pin.sym} 420 0 0 0 {name=l15 lab=pg}
 C {lab_pin.sym} 460 0 0 0 {name=l16 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MP2_4 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 0 {name=l17 lab=rs}
-C {lab_pin.sym} 580 30 0 0 {name=l18 lab=ng}
+C {lab_pin.sym} 580 30 0 0 {name=l18 lab=p2}
 C {lab_pin.sym} 540 0 0 0 {name=l19 lab=pg}
 C {lab_pin.sym} 580 0 0 0 {name=l20 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=MP2_5 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l21 lab=rs}
-C {lab_pin.sym} 700 30 0 0 {name=l22 lab=ng}
+C {lab_pin.sym} 700 30 0 0 {name=l22 lab=p2}
 C {lab_pin.sym} 660 0 0 0 {name=l23 lab=pg}
 C {lab_pin.sym} 700 0 0 0 {name=l24 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2_6 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l25 lab=rs}
-C {lab_pin.sym} 820 30 0 0 {name=l26 lab=ng}
+C {lab_pin.sym} 820 30 0 0 {name=l26 lab=p2}
 C {lab_pin.sym} 780 0 0 0 {name=l27 lab=pg}
 C {lab_pin.sym} 820 0 0 0 {name=l28 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MP2_7 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -30 0 0 {name=l29 lab=rs}
-C {lab_pin.sym} 940 30 0 0 {name=l30 lab=ng}
+C {lab_pin.sym} 940 30 0 0 {name=l30 lab=p2}
 C {lab_pin.sym} 900 0 0 0 {name=l31 lab=pg}
 C {lab_pin.sym} 940 0 0 0 {name=l32 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2_8 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l33 lab=rs}
-C {lab_pin.sym} 1060 30 0 0 {name=l34 lab=ng}
+C {lab_pin.sym} 1060 30 0 0 {name=l34 lab=p2}
 C {lab_pin.sym} 1020 0 0 0 {name=l35 lab=pg}
 C {lab_pin.sym} 1060 0 0 0 {name=l36 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=MP2_9 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 0 {name=l37 lab=rs}
-C {lab_pin.sym} 220 -120 0 0 {name=l38 lab=ng}
+C {lab_pin.sym} 220 -120 0 0 {name=l38 lab=p2}
 C {lab_pin.sym} 180 -150 0 0 {name=l39 lab=pg}
 C {lab_pin.sym} 220 -150 0 0 {name=l40 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -150 0 0 {name=MP2_10 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -180 0 0 {name=l41 lab=rs}
-C {lab_pin.sym} 340 -120 0 0 {name=l42 lab=ng}
+C {lab_pin.sym} 340 -120 0 0 {name=l42 lab=p2}
 C {lab_pin.sym} 300 -150 0 0 {name=l43 lab=pg}
 C {lab_pin.sym} 340 -150 0 0 {name=l44 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -150 0 0 {name=MP2_11 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -180 0 0 {name=l45 lab=rs}
-C {lab_pin.sym} 460 -120 0 0 {name=l46 lab=ng}
+C {lab_pin.sym} 460 -120 0 0 {name=l46 lab=p2}
 C {lab_pin.sym} 420 -150 0 0 {name=l47 lab=pg}
 C {lab_pin.sym} 460 -150 0 0 {name=l48 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -150 0 0 {name=MP2_12 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -180 0 0 {name=l49 lab=rs}
-C {lab_pin.sym} 580 -120 0 0 {name=l50 lab=ng}
+C {lab_pin.sym} 580 -120 0 0 {name=l50 lab=p2}
 C {lab_pin.sym} 540 -150 0 0 {name=l51 lab=pg}
 C {lab_pin.sym} 580 -150 0 0 {name=l52 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -150 0 0 {name=MP2_13 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 0 {name=l53 lab=rs}
-C {lab_pin.sym} 700 -120 0 0 {name=l54 lab=ng}
+C {lab_pin.sym} 700 -120 0 0 {name=l54 lab=p2}
 C {lab_pin.sym} 660 -150 0 0 {name=l55 lab=pg}
 C {lab_pin.sym} 700 -150 0 0 {name=l56 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MP2_14 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 0 {name=l57 lab=rs}
-C {lab_pin.sym} 820 -120 0 0 {name=l58 lab=ng}
+C {lab_pin.sym} 820 -120 0 0 {name=l58 lab=p2}
 C {lab_pin.sym} 780 -150 0 0 {name=l59 lab=pg}
 C {lab_pin.sym} 820 -150 0 0 {name=l60 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -150 0 0 {name=MP2_15 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -180 0 0 {name=l61 lab=rs}
-C {lab_pin.sym} 940 -120 0 0 {name=l62 lab=ng}
+C {lab_pin.sym} 940 -120 0 0 {name=l62 lab=p2}
 C {lab_pin.sym} 900 -150 0 0 {name=l63 lab=pg}
 C {lab_pin.sym} 940 -150 0 0 {name=l64 lab=rs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -150 0 0 {name=MP2_16 l=0.15u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -180 0 0 {name=l65 lab=rs}
-C {lab_pin.sym} 1060 -120 0 0 {name=l66 lab=ng}
+C {lab_pin.sym} 1060 -120 0 0 {name=l66 lab=p2}
 C {lab_pin.sym} 1020 -150 0 0 {name=l67 lab=pg}
 C {lab_pin.sym} 1060 -150 0 0 {name=l68 lab=rs}
 T {gm-setting pair at L = 0.15 um, MP1 at 3 uA/um like the signal pair} 0 -300 0 0 0.2 0.2 {}
 T {K = 16 separate units raise I*R to 0.14 V, so Vth mismatch and DIBL matter less} 0 -280 0 0 0.2 0.2 {}
 T {MP2 wells at rs to avoid body effect} 200 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1300 30 0 0 {name=l70 lab=r1}
-C {sg13g2_pr/rsil.sym} 1400 0 0 0 {name=R2 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1400 0 0 0 {name=R2 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l71 lab=r1}
 C {lab_pin.sym} 1400 30 0 0 {name=l72 lab=r2}
-C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=R3 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=R3 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l73 lab=r2}
 C {lab_pin.sym} 1500 30 0 0 {name=l74 lab=r3}
-C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=R4 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=R4 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l75 lab=r3}
 C {lab_pin.sym} 1600 30 0 0 {name=l76 lab=r4}
-C {sg13g2_pr/rsil.sym} 1700 0 0 0 {name=R5 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1700 0 0 0 {name=R5 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l77 lab=r4}
 C {lab_pin.sym} 1700 30 0 0 {name=l78 lab=r5}
-C {sg13g2_pr/rsil.sym} 1800 0 0 0 {name=R6 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1800 0 0 0 {name=R6 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l79 lab=r5}
 C {lab_pin.sym} 1800 30 0 0 {name=l80 lab=r6}
-C {sg13g2_pr/rsil.sym} 1900 0 0 0 {name=R7 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1900 0 0 0 {name=R7 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -30 0 0 {name=l81 lab=r6}
 C {lab_pin.sym} 1900 30 0 0 {name=l82 lab=r7}
-C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=R8 w=0.5e-6 l=130e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=R8 w=0.5e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l83 lab=r7}
 C {lab_pin.sym} 2000 30 0 0 {name=l84 lab=rs}
 T {rsil like the loads, 14 kohm in eight equal segments, gm1 = 2.0 / R} 1300 -80 0 0 0.2 0.2 {}
@@ -265,13 +265,6 @@ C {lab_pin.sym} 1520 970 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 1520 1030 0 0 {name=l186 lab=pm}
 C {lab_pin.sym} 1480 1000 0 0 {name=l187 lab=pm}
 C {lab_pin.sym} 1520 1000 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=MP6 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 970 0 0 {name=l189 lab=vdd}
-C {lab_pin.sym} 1720 1030 0 0 {name=l190 lab=ictl}
-C {lab_pin.sym} 1680 1000 0 0 {name=l191 lab=pm}
-C {lab_pin.sym} 1720 1000 0 0 {name=l192 lab=vdd}
-T {ictl mirror, long pmos instead of the short core pair} 1300 1120 0 0 0.2 0.2 {}
-T {no cascode, only 0.28 V is left at 1.08 V with ictl at 0.8 V} 1300 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2400 670 0 0 {name=l193 lab=pg}
 C {lab_pin.sym} 2400 730 0 0 {name=l194 lab=vss}
@@ -297,3 +290,53 @@ C {sg13g2_pr/cap_cpara.sym} 3100 700 0 0 {name=C8 model=cparasitic C=50f spicepr
 C {lab_pin.sym} 3100 670 0 0 {name=l207 lab=idac}
 C {lab_pin.sym} 3100 730 0 0 {name=l208 lab=vss}
 T {estimated routing, the outputs run to other blocks} 2400 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MP1C l=0.3u w=13.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -480 0 0 {name=l301 lab=p1}
+C {lab_pin.sym} 20 -420 0 0 {name=l302 lab=pg}
+C {lab_pin.sym} -20 -450 0 0 {name=l303 lab=pc}
+C {lab_pin.sym} 20 -450 0 0 {name=l304 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=MP2C l=0.3u w=13.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -480 0 0 {name=l305 lab=p2}
+C {lab_pin.sym} 220 -420 0 0 {name=l306 lab=ng}
+C {lab_pin.sym} 180 -450 0 0 {name=l307 lab=pc}
+C {lab_pin.sym} 220 -450 0 0 {name=l308 lab=vdd}
+T {pmos cascodes hold the core drains at fixed vsd, so the short pair sees no supply through dibl} 0 -540 0 0 0.2 0.2 {}
+T {equal cascodes put p1 and p2 at one voltage, so MP2 keeps MP1 vsd less IR} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -450 0 0 {name=MPC l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -480 0 0 {name=l309 lab=pcs}
+C {lab_pin.sym} 1320 -420 0 0 {name=l310 lab=pc}
+C {lab_pin.sym} 1280 -450 0 0 {name=l311 lab=pc}
+C {lab_pin.sym} 1320 -450 0 0 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -330 0 0 {name=l313 lab=pc}
+C {lab_pin.sym} 1320 -270 0 0 {name=l314 lab=pcn}
+C {lab_pin.sym} 1280 -300 0 0 {name=l315 lab=vc}
+C {lab_pin.sym} 1320 -300 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=MNCB l=4u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=l317 lab=pcn}
+C {lab_pin.sym} 1320 -170 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 1280 -200 0 0 {name=l319 lab=ng}
+C {lab_pin.sym} 1320 -200 0 0 {name=l320 lab=vss}
+T {cascode gate one narrow pmos vgs below vdd, from a quarter of the core current} 1300 -540 0 0 0.2 0.2 {}
+T {leaves about 0.3 V on MP1 at 1.08 V in ss} 1300 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1000 0 0 {name=MP6 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 970 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 1720 1030 0 0 {name=l322 lab=ictl}
+C {lab_pin.sym} 1680 1000 0 0 {name=l323 lab=pm}
+C {lab_pin.sym} 1720 1000 0 0 {name=l324 lab=vdd}
+T {ictl, a long mirror of pm; units of the short core pair here would add 6 percent of mismatch to the load current} 1700 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 700 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3200 670 0 0 {name=l399 lab=pc}
+C {lab_pin.sym} 3200 730 0 0 {name=l398 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MH6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1020 630 0 0 {name=l402 lab=pcs}
+C {lab_pin.sym} 980 600 0 0 {name=l403 lab=enb}
+C {lab_pin.sym} 1020 600 0 0 {name=l404 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MH5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 0 {name=l405 lab=pc}
+C {lab_pin.sym} 1020 730 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 980 700 0 0 {name=l407 lab=enb}
+C {lab_pin.sym} 1020 700 0 0 {name=l408 lab=vss}
+T {pc is held at vss while en is low, with MPC cut off, so the cascodes are fully on when the core starts} 1000 800 0 0 0.2 0.2 {}
+T {pm feeds ictl and the start-up sense, which sees pm near vdd while the core is dead} 1300 1120 0 0 0.2 0.2 {}

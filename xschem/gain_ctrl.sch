@@ -12,46 +12,35 @@ C {ipin.sym} -400 -210 0 0 {name=p4 lab=vctl}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=vtail}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=vbleed}
 C {opin.sym} -400 -120 0 0 {name=p7 lab=vcm}
-T {ictl from bias_gen into an nmos diode, copied into a long pmos mirror for the references} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mnd l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ictl}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ictl}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Mnr l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mg runs on the 1 to 2 uA that Rt takes from ictl, and Mnr copies it for the amplifier tail only} 40 -70 0 0 0.2 0.2 {}
+T {Rt is narrow and loose, its tolerance moves only the small vgs share} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Mnr l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=pr}
 C {lab_pin.sym} 280 30 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=ictl}
+C {lab_pin.sym} 240 0 0 0 {name=l7 lab=vg}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=Mpr l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 540 30 0 0 {name=l10 lab=pr}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=pr}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=Mpv l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 800 30 0 0 {name=l14 lab=vcmref}
-C {lab_pin.sym} 760 0 0 0 {name=l15 lab=pr}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=Mpg l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1060 30 0 0 {name=l18 lab=vg}
-C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=pr}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=Mg l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=Mg l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=vg}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=vg}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}
-T {output common-mode reference: 0.3 of an nmos vgs plus ictl into 12.5 kohm. The vgs falls with temperature and rises in ss, where ictl r does the opposite, so vcmref stays within 0.31 to 0.40 V over the corners} 1600 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1560 0 0 0 {name=Rg w=1.5e-6 l=8929e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 -30 0 0 {name=l25 lab=vg}
-C {lab_pin.sym} 1560 30 0 0 {name=l26 lab=vcmref}
-C {sg13g2_pr/rsil.sym} 1820 0 0 0 {name=Rr1 w=1.5e-6 l=1149e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {output common-mode reference: ictl runs straight into Rx and Rr with no mirror, so nothing here follows vdd. vcmref = 16.5 kohm ictl + 0.15 vgs(Mg), lowest at ss_cold where the steering and bleed have the least room and highest at ss_hot} 1600 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1560 0 0 0 {name=Rt w=0.5e-6 l=8238e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 -30 0 0 {name=l25 lab=ictl}
+C {lab_pin.sym} 1560 30 0 0 {name=l26 lab=vg}
+C {sg13g2_pr/rsil.sym} 1690 0 0 0 {name=Rx w=1e-6 l=727e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1690 -30 0 0 {name=l121 lab=ictl}
+C {lab_pin.sym} 1690 30 0 0 {name=l122 lab=vcmref}
+C {sg13g2_pr/rsil.sym} 1820 0 0 0 {name=Rr1 w=1e-6 l=872e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vcmref}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=vref}
 T {tap at 0.7 vcmref sets the steering reference, so maximum gain is reached just below the control range} 2100 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2080 0 0 0 {name=Rr2 w=1.5e-6 l=2680e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2080 0 0 0 {name=Rr2 w=1e-6 l=2034e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 -30 0 0 {name=l29 lab=vref}
 C {lab_pin.sym} 2080 30 0 0 {name=l30 lab=vss}
 T {common-mode amplifier: the replica vcm against vcmref sets the steering current, so the load current follows the loads} 40 150 0 0 0.2 0.2 {}
@@ -80,8 +69,8 @@ C {lab_pin.sym} 1060 190 0 0 {name=l47 lab=cmo}
 C {lab_pin.sym} 1060 250 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 1020 220 0 0 {name=l49 lab=oa}
 C {lab_pin.sym} 1060 220 0 0 {name=l50 lab=vss}
-T {dominant pole of the common-mode loop} 1340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=Cc model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+T {dominant pole of the common-mode loop, 10.8 pF for 66 degrees or more; at 1.35 pF the loop peaked near 30 MHz and carried vdd into the outputs} 1340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=Cc model=cap_cmim w=30e-6 l=30e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1300 190 0 0 {name=l51 lab=cmo}
 C {lab_pin.sym} 1300 250 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=Mnm l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -84,7 +84,9 @@ The subcircuit belvar (spice/belvar.spice, with spice/belvar_analog.spice, spice
 
 ## Design
 
-Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs, and rsil loads to vss. The zero 1/(Rs Cs) sits on the output pole, so the bandwidth rises by about 1 + gm Rs/2 at the cost of the same factor in gain. Gain control acts on the tail current: a weak-inversion steering pair in gain_ctrl divides a fixed current between the tail mirror and the bleed mirror, and a PMOS bleed into each load supplies what the tail gives up, so the load current and the output common mode stay fixed across gain. The tail current, and so the gain, is exponential in vctl, which keeps the loop gain nearly constant in dB.
+Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs, and rsil loads to vss. The zero 1/(Rs Cs) sits just under the output pole, so the bandwidth rises by about 1 + gm Rs/2 at the cost of the same factor in gain. Gain control acts on the tail current: a weak-inversion steering pair in gain_ctrl divides a current between the tail mirror and the bleed mirror, and a PMOS bleed into each load supplies what the tail gives up, so the load current stays fixed across gain. The tail current, and so the gain, is exponential in vctl, which keeps the loop gain nearly constant in dB.
+
+The output common mode is held by a loop in gain_ctrl. A replica of one stage side, a fourteenth of its tail and bleed into fourteen times its load, gives vcm, and an amplifier compares vcm with a reference vcmref and sets the current that the steering pair divides. vcmref adds 0.3 of an NMOS gate-source voltage, which falls with temperature and rises in slow silicon, to the bias current into rsil, which does the opposite, so the output common mode stays between 0.30 and 0.39 V at every corner and moves under a millivolt with gain. A constant-gm bias alone would let it follow 1/(mobility times resistance), from 0.25 V at ss_cold to 0.45 V with fast transistors hot, and take the gain down with it at the cold corners. The steering pair's reference is 0.7 vcmref, so the regulated vctl still sits near the detector trim's mid point.
 
 The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs, with its lower pair and its quad biased apart so that the lower pair keeps its Vsd at ss_cold. Its output currents flow into det_load, rsil loads with a ripple filter. The set point is a replica squarer of sixteen times the signal squarer's widths and current, drawn as four separate units, which takes a DC differential input of 0.129 vset from rsil dividers and makes the same square law with about half the mismatch. A sine of peak A balances a DC input of A/sqrt(2), so the level is a ratio of resistors times vset over process, supply and temperature. The error OTA has two equal PMOS pairs on one mirror load, the signal detector against the replica, both at the detector's output common mode, and it integrates onto a 12 pF loop capacitor through a switch that is open during calibration.
 
@@ -95,7 +97,7 @@ The detector's own offset, signal against replica with the OTA included, is trim
 | Cell | Kind | Function |
 |---|---|---|
 | vga_stage | xschem, drawn | Gain stage, used twice |
-| gain_ctrl | xschem | Steering pair, tail and bleed mirrors, vcm replica |
+| gain_ctrl | xschem | Steering pair, tail and bleed mirrors, vcm replica and the output common-mode loop |
 | bias_gen | xschem | Constant-gm reference with start-up, off while en is low |
 | trim_dac | xschem, drawn | 6-bit PMOS current DAC with range scaling |
 | squarer | xschem | Signal squarer with its AC coupling, current outputs |
@@ -120,13 +122,15 @@ sar_cal has two benches in Icarus, run together as the logic bench (benches/logi
 
 ## Layout
 
-vga_stage and trim_dac are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and draw the wiring. In the stage, each side of the input pair and of the split tail is drawn as interleaved units with dummies at the row ends, the loads and bleeds are interleaved, Rs and Cs lie between the source nodes, and both halves are mirror images. The DAC's unit sources form an array with the larger bits' units spread about its centre, and the steering switches sit beside it with iup and idn routed alike.
+vga_stage and trim_dac are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and draw the wiring. Each script takes its device sizes from variables at its top, which match the schematic, and runs in a few seconds.
 
-Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/trim_dac.toml) with DRC, LVS and one row on the cell alone, and every bench of signoff/belvar.toml simulates the extracted netlist. That netlist is Magic's hierarchical extraction with capacitance, flattened by scripts/pex.tcl, which merges the fingers of each drawn device into one instance with m. Magic gives every finger a device of its own, which made the trim bench about three times slower, and the merge keeps each node's junction area and the kit's mismatch draw for each drawn device.
+In vga_stage the pair is common centroid in two rows inside a substrate guard ring, with dummies at both ends of every pair and tail row. Rs lies across the mirror axis between the pair rows, and the Cs columns sit on the same source straps, so the wiring between the pair's sources and the head of Rs is about 2.2 ohm a side against Rs/2 of 25 ohm (Magic's resistance extraction, `make stage-rc`, runs/stage_rc.md: 0.13 dB of stage gain at tt). The loads are four bars in ABBA order, the bleeds sit between the loads and the pair, vdd and vss are rails along the top and bottom edges, and every pin is on metal at the cell's edge. Wires and cuts are sized for 1.5 mA a side against the current limits of the process specification (Section 2.15), which no deck checks. In trim_dac the unit sources form an array with the larger bits' units spread about its centre, each bit line reaches its switch gate over a short Metal4 bridge so that the long Metal3 run never hangs on a gate, vdd and vss are edge rails, and every pin is at the bottom edge.
+
+Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/trim_dac.toml) with DRC, LVS and one row on the cell alone, and every bench of signoff/belvar.toml simulates the extracted netlist. That netlist is Magic's flat extraction with capacitance, so mirror-image nodes carry equal capacitance, turned by scripts/pex.tcl into one instance with m for each drawn device (Magic gives every finger a device of its own, which made the trim bench about twice as slow), with each node's junction area and the kit's mismatch draw kept for each drawn device. The capacitor-only nodes of the rsil bodies are dropped, because the resistor model carries that capacitance, so no bench needs rshunt. signoff itself runs no antenna rules for kind analog, so `make antenna`, part of `make test`, runs the kit's antenna deck on every drawn cell and fails on any item.
 
 ![vga_stage](doc/vga_stage_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
-The two pictures are the drawn layouts, from the scripts in layout/ by `make layout-png`.
+The two pictures are the drawn layouts, from the scripts in layout/.
 
 ## Setup
 
@@ -135,7 +139,7 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, OpenVAF
     make          # netlists, layouts, extraction, the logic library, the model, and the whole circuit at tt with build/plots/system_tt.png
     make test     # tcltest cases, then signoff run on each configuration in signoff/
 
-Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml), `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep) and `make level-samples` (the whole circuit with the level bench's 12 seeds at tt and ss_cold, beside the level bench; a seed draws a different part in each netlist, so they compare as distributions). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells and needs xvfb-run and ImageMagick.
+Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml), `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep) and `make level-samples` (the whole circuit with the level bench's 12 seeds at tt and ss_cold, beside the level bench; a seed draws a different part in each netlist, so they compare as distributions). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells with KLayout and ImageMagick.
 
 ## Layout of the repository
 
@@ -148,8 +152,8 @@ Runs too long for CI are make targets that write their result under runs/, misse
 | model | The Verilog-A model |
 | flow | The flow script of sar_cal, its configuration and constraints |
 | benches | Testbenches: plain ngspice decks, the loop, model and logic command benches, and the logic's SystemVerilog benches |
-| scripts | Measurements, fits, the model sweep, the extraction merge and the pictures, in Tcl |
+| scripts | Measurements, fits, the model sweep, the extraction merge, the antenna check and the pictures, in Tcl |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | The configurations, the locked limits and the pending list |
+| signoff | The configurations, the locked limits, the cells they share (signoff/parts) and the pending list |
 | runs | Recorded runs and the attempts on rows still open |
 | doc | Datasheet, design review, design failures and the pictures |
