@@ -54,12 +54,12 @@ while $index < 23
   ac lin 1 100meg 100meg
   let g = db(v(outp) - v(outn))
   set glow = $&g
-  let high = $low + 0.1
-  alter vsup dc = $&high
-  ac lin 1 100meg 100meg
-  let g = db(v(outp) - v(outn))
-  let change = abs(g - $glow)
   if $glow ge 0 and $glow le 14
+    let high = $low + 0.1
+    alter vsup dc = $&high
+    ac lin 1 100meg 100meg
+    let g = db(v(outp) - v(outn))
+    let change = abs(g - $glow)
     echo "vctl $vnow V: $glow dB at $low V, $&g dB 100 mV higher; least Vds - Vdsat in gain_ctrl $ctl V"
     if $ctl lt $least
       set least = $ctl

@@ -39,25 +39,41 @@ Performance, with vga_stage and trim_dac extracted and the other cells
 schematic, unless an item names another run.
 
 Signal path
-  Each gain stage is a PMOS pair (280 um by 0.13 um a side) with split tails
-  joined by Rs (60 ohm, rsil) in parallel with Cs (5.8 pF, MIM), and rsil
-  loads of 440 ohm to vss (two pieces of 77.4 um by 2.5 um, with their
-  contacts). The stage gain is k x/(1 + x), where x = gm Rs/2 and
-  k = 2 RL/Rs is about 14.9. The zero 1/(Rs Cs) sits near the output pole, so
-  the bandwidth rises by about 1 + x at the cost of the same factor in gain.
-  Stage 1 gives the share of its tail on its second gate to the trim DAC,
-  which steers that current into one source node or the other.
+  Each gain stage is a PMOS pair (240 um by 0.13 um a side) with split tails
+  joined by Rs (52 ohm, rsil 41.6 um by 5.78 um) in parallel with Cs (8.7 pF,
+  MIM), and rsil loads of 440 ohm to vss (two pieces of 77.4 um by 2.5 um,
+  with their contacts). The stage gain is k x/(1 + x), where x = gm Rs/2 and
+  k = 2 RL/Rs is about 17. The zero 1/(Rs Cs) sits just under the output
+  pole, so the bandwidth rises by about 1 + x at the cost of the same factor
+  in gain. The pair is narrower than its gm/Id alone would ask, and the bleeds
+  are 70 um by 1 um, because the pair's gate and drain and the bleeds' drains
+  are most of the load that sets the bandwidth at ss_hot. Stage 1 gives the
+  share of its tail on its second gate to the trim DAC, which steers that
+  current into one source node or the other.
 
 Gain control
-  A weak-inversion steering pair in gain_ctrl divides a fixed current between
-  the tail mirror and the bleed mirror. A PMOS bleed into each load supplies
-  what the tail gives up, so the load current, and with it the output common
-  mode, stays put across gain. Raising vctl lowers the gain. The steering
-  reference is a tap at 0.7 vcm, so the regulated vctl lies around 0.9 vcm at
-  every corner. The tail current, and so the gain, falls exponentially with
-  vctl over most of the range, which keeps the loop's crossover within a
-  factor of 5 over 20 to 100 mVpp and both set point ends at every corner
-  (loop bench).
+  A weak-inversion steering pair in gain_ctrl divides a current between the
+  tail mirror and the bleed mirror. A PMOS bleed into each load supplies what
+  the tail gives up, so the load current stays put across gain. Raising vctl
+  lowers the gain. The steering reference vref is a tap at 0.7 vcmref, so the
+  regulated vctl lies near mid (0.9 of the outputs' common mode) at every
+  corner. The tail current, and so the gain, falls exponentially with vctl
+  over most of the range, which keeps the loop's crossover within a factor of
+  5 over 20 to 100 mVpp and both set point ends at every corner (loop bench).
+
+Output common mode
+  A replica of one stage side (a fourteenth of its tail and bleed into
+  fourteen times its load) gives vcm, and an amplifier in gain_ctrl compares
+  vcm with vcmref and sets the current that the steering pair divides, so the
+  outputs sit at vcmref at every gain. ictl from bias_gen flows straight into
+  the reference divider, which makes vcmref 16.5 kohm times ictl plus 0.15 of
+  an NMOS gate-source voltage. The first term follows 1/(mobility times
+  resistance) and the second falls with temperature and rises in slow
+  silicon, so the sum stays between 0.31 and 0.39 V over the four corners.
+  The loop's dominant pole is a 10.8 pF capacitor, which gives it 63 degrees
+  or more of phase margin at 3.5 to 9.6 MHz, at maximum gain and at vctl
+  0.32 V (loop broken at the steering sink in a development deck, tt, ss_hot,
+  ss_cold and ff_cold, schematic stage).
 
 Detector and set point
   The signal squarer is a PMOS Gilbert cell with its gates tied, AC coupled
@@ -106,9 +122,12 @@ Detector calibration
   (about 31 mV at vset 0.25 V and 12 mV at 0.15 V).
 
 Bias
-  A constant-gm reference with an rsil resistor sets every current, so gm RL
-  stays nearly constant over process and temperature. It is off while en is
-  low and starts within 0.1 us of en rising.
+  A constant-gm reference with an rsil resistor sets every current. Its PMOS
+  pair is cascoded from a diode-referenced gate, so the short pair sees no
+  supply through its drain, and ictl, a long mirror of the core, moves
+  0.6 percent for 100 mV of supply (DC operating point from 1.08 to 1.32 V at
+  tt, ss_cold and ff_cold, schematic). The reference is off while en is low and
+  starts within 0.1 us of en rising.
 
 Calibration logic
   sar_cal is synthesisable SystemVerilog (33 flops). Its outputs drive the
@@ -772,33 +791,29 @@ Open items
 These items of signoff/pending are not met or not covered by a row. Each is
 printed in every CI run.
 
-- The 500 MHz bandwidth stretch row, now read 3 dB below the passband, is not
-  met: 436.7 MHz at ss_hot (ac bench, CI run of revision e10ae03, extracted
-  and schematic). The 400 MHz row holds.
-- At ss transistors with bcs resistors and capacitors, -20 C and 1.08 V, the
-  gain at 100 MHz was 17.43 dB, under the 18 dB limit (``make crossed``,
-  runs/crossed_belvar.md, extracted and schematic, recorded before the set
-  point became the replica). The output common mode sits at 0.26 V there.
 - At ff transistors with wcs resistors and capacitors, 85 C and 1.08 V, the
-  output spread was 2.25 dB and the regulated level 205 mVpp in the same
-  run, because the detector's conversion gain fell hot against a fixed set
-  point. The replica makes the level a ratio of squarers, but the crossed
-  corners have not been run again.
-- From the review of the built design: the output common mode sits at
-  0.23 V at ss_cold and moves with gain; gain_ctrl's tail replica and
-  steering device are at the edge of saturation at ss_cold and ff_cold; the
-  drawn stage's source-node wiring (about 25 ohm a side) costs about 1.2 dB a
-  stage with resistance extracted; its current density, pins, guard ring,
-  dummies and load arrangement, and trim_dac's antenna ratios, are not
-  mended; the merged extraction leaves the stage's two source nodes unequal;
-  and the gain at a fixed vctl moves about 5.6 dB for 100 mV of vdd. These
-  belong to the signal-path margin work.
+  level bench regulates at 123.6 mVpp, 1.84 dB above 100 mVpp
+  (signoff/belvar_crossed.toml, row crossed_level, detector and loop blocks).
+  The replica's balance at vset 0.15 V is 5.6 mV there against 10.5 to 13 mV
+  at the other crossed corners, so the signal squarer and the replica part
+  at that corner. The detector is not mended.
+- In gain_ctrl the tail diode's series pair replica has its Vsd under Vdsat
+  over the regulated gains at the top of the supply (-112 mV at tt, supply
+  bench ctl_margin_mv). A follower that lifts the diode by one Vsg cleared it
+  at tt and ff_cold but left the tail mirror without headroom at ss_cold, so
+  it was not kept.
+- signoff runs no antenna rules for kind analog; ``make antenna`` runs the
+  kit's deck on both drawn cells in CI instead.
 - belvar_iq, the quadrature receiver of the plan, is not built.
 
-The corners of the specification are the four above, so the crossed corners
-are records and gate nothing. Only vga_stage and trim_dac are drawn; every
-other cell is a schematic with estimated wire loads, and the extraction is
-capacitance only. The noise row comes from .noise of the signal path at
+The corners of the specification are the four above. The crossed corners
+(ss transistors with bcs passives and ff with wcs, each at -20 and 85 C, sf
+cold and fs hot, all at 1.08 V) are a configuration of the project's own,
+signoff/belvar_crossed.toml, whose gain, bandwidth and level rows CI runs;
+the whole circuit there is the recorded ``make crossed-belvar``. Only vga_stage and trim_dac are drawn; every
+other cell is a schematic with estimated wire loads. The benches simulate the
+extraction with capacitance only; the stage's wiring resistance is measured
+by ``make stage-rc`` (0.13 dB and 5 percent of bandwidth a stage at tt). The noise row comes from .noise of the signal path at
 maximum gain; the detector search's decisions see no device noise, because
 ngspice's devices are silent in transient. The kT/C of the detector's
 loads alone puts about 0.2 mV rms on its output, a tenth of a trim step; the

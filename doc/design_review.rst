@@ -220,8 +220,8 @@ Review of the first cut
 Review of the built design
 --------------------------
 
-Findings 19 to 25 and 37 belong to the signal-path margin work and are not
-mended yet; each stands in ``signoff/pending`` until its run exists.
+Findings 19 to 25 and 37 were mended by the signal-path margin work, except
+gain_ctrl's tail replica in finding 20, which stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -270,49 +270,75 @@ mended yet; each stands in ``signoff/pending`` until its run exists.
      - The output common mode sits at 0.230 V at ss_cold and 100 mVpp and
        moves 21 to 28 mV with gain.
      - serious
-     - Margin work, not mended.
-     - signoff/pending; the system bench prints the common mode at each level.
+     - gain_ctrl holds the output common mode: a replica of a stage side gives
+       vcm, and an amplifier on the steering current holds it at vcmref,
+       16.5 kohm times ictl plus 0.15 of an NMOS gate-source voltage, which
+       stays within 0.31 to 0.39 V over the corners. Its compensation is
+       10.8 pF.
+     - rows vcmo_low and vcmo_high (system bench, every corner, output common
+       mode at each of the three levels) and cm_loop_ring (cmloop bench, the
+       loop's undershoot after a step, every corner, with a planted fault that
+       loses the compensation).
    * - 20
      - gain_ctrl's tail replica and the steering device at or near triode at
        ff_cold and ss_cold; the detector's lower pair at 0.106 V against
        0.120 V at ss_cold.
      - moderate
      - The squarers' lower pairs take gate bias 0.12 V above the quads', from
-       the replica cell. gain_ctrl is margin work, not mended.
-     - row detector_headroom (level bench, every corner); gain_ctrl in
+       the replica cell. In gain_ctrl the steering pair keeps its margin; the
+       tail replica's series device is still in triode at the top of the
+       supply.
+     - row detector_headroom (level bench, every corner); the supply bench
+       prints ctl_margin_mv at tt and ss_cold; the tail replica stays in
        signoff/pending.
    * - 21
      - About 25 ohm of wiring a side between the pair's sources and Rs, against
        Rs/2 of 30 ohm: 8.86 dB for the stage with resistance extracted, under
        its own 9 dB row.
      - serious
-     - Margin work, not mended.
-     - signoff/pending.
+     - vga_stage redrawn with Rs across the axis between the pair rows, Cs on
+       the same source straps and about 60 cuts a level at the heads: 2.2 ohm
+       a side.
+     - ``make stage-rc`` (runs/stage_rc.md): 9.92 dB with resistance against
+       10.06 dB with capacitance only at tt, 10.53 against 10.65 at ss_cold.
    * - 22
      - Load currents through a 0.26 um Metal1 strip, two cuts a via on the
        output heads, vdd through one 1 um label.
      - serious
-     - Margin work, not mended.
-     - signoff/pending.
+     - vdd and vss are full-width rails at the cell's edges, and every wire and
+       via is sized for 1.5 mA a side against the process specification
+       (Section 2.15), with the reason beside it in layout/vga_stage.tcl.
+     - DRC and LVS of signoff/vga_stage.toml, runs/stage_rc.md. No deck checks
+       current density, so the widths rest on the script's sizing.
    * - 23
      - signoff runs no antenna rules for kind analog, and the kit's deck finds
        three trim_dac switch gates at ratios up to 545 against 200.
      - serious
-     - Margin work, not mended.
-     - signoff/pending.
+     - Each trim_dac bit line reaches its switch gate over a 2 um Metal4
+       bridge (worst ratio 65.6), and the kit's antenna deck runs on every
+       drawn cell as ``make antenna`` in ``make test``, failing on any item.
+     - ``make antenna`` in CI (no item on vga_stage or trim_dac); the pending
+       row drawn-cell-antenna says that signoff runs no antenna rules for
+       kind analog.
    * - 24
      - The merged extraction gives the stage's two source nodes 26.1 and
        35.5 fF where the flat extraction gives 45.0 and 45.0; capacitor-only
        body nodes need rshunt.
      - moderate
-     - Margin work, not mended.
-     - signoff/pending.
+     - scripts/pex.tcl starts from Magic's flat extraction and drops the
+       capacitor-only resistor bodies: 253.8 and 252.4 fF on srcp and srcn,
+       50.8 and 50.0 fF on outp and outn, and no bench sets rshunt.
+     - every bench of signoff/belvar.toml, signoff/vga_stage.toml and
+       signoff/trim_dac.toml runs on it; tests/pex.test.
    * - 25
      - vga_stage has every pin inside the cell, no guard ring, no tail
        dummies and ABAB loads.
      - moderate
-     - Margin work, not mended.
-     - signoff/pending.
+     - Every pin on metal at the cell's edge, a substrate guard ring round the
+       pair and Rs, dummies at the ends of every pair and tail row, loads in
+       ABBA order and the bleeds beside the pair.
+     - LVS of signoff/vga_stage.toml with its planted gate swap; the layout
+       picture doc/vga_stage_layout.png.
    * - 26
      - The model's stage law had five free parameters fitted to the stage
        gains, and model_gain compared nearly the sum of the fitted curves.
@@ -356,19 +382,11 @@ mended yet; each stands in ``signoff/pending`` until its run exists.
      - At a fixed vctl the gain moves about 5.6 dB for 100 mV of vdd, because
        the steering reference and I_L follow vdd through bias_gen.
      - serious
-     - Margin work, not mended.
-     - signoff/pending.
-
-Review of the plan beyond the specification
--------------------------------------------
-
-Findings 30, 31, 33, 35 and 36 belong to belvar_iq, which is not built; each
-stands in ``signoff/pending`` until its run exists.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
+     - The core's PMOS pair is cascoded and ictl flows straight into the
+       reference divider with no mirror, so vref moves about 1.3 mV for
+       100 mV.
+     - row gain_supply (supply bench, tt and ss_cold, at most 1 dB over 0 to
+       14 dB of gain).
    * - No.
      - Failing case
      - Severity

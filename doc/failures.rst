@@ -50,9 +50,48 @@ Clamp into the bias ladder
 Gain with slow transistors and fast resistors
   At ss transistors with bcs passives, -20 C and 1.08 V the chain gave
   17.43 dB at 100 MHz (ac bench, ``make crossed-belvar``, extracted stage).
-  The output common mode sits at 0.26 V and the pair's gm/Id does not follow
-  the faster resistors, while the stage alone at 0.33 V gives 10.1 dB there.
-  Not mended; listed as crossed-gain.
+  The output common mode sat at 0.26 V there: a constant-gm bias makes the
+  load current times rsil follow 1/(mobility times resistance), which is
+  lowest cold with slow transistors and highest hot with fast ones (0.25 to
+  0.45 V over the corners, ac bench, extracted). gain_ctrl now holds the
+  output common mode at a reference that blends ictl into rsil with an NMOS
+  gate-source voltage, through a replica of a stage side and an amplifier on
+  the steering current, and that corner gives 19.3 dB (signoff/belvar_crossed.toml).
+
+Bandwidth at ss_hot
+  Read from the passband, the chain's bandwidth at ss_hot was 436.7 MHz
+  against the 500 MHz stretch (ac bench, CI run of revision e10ae03,
+  extracted). Scaling the current and every width together bought 4 percent,
+  because the load is mostly the next pair and the bleeds. The bleeds' drains
+  were 15 percent of it (ac bench, ss_hot, schematic stage, bleeds removed),
+  so they went from 140 um by 2 um to 70 um by 1 um, and the pair from 280 to
+  240 um, with Cs re-tuned to 8.7 pF. Smaller bleeds than that put their
+  mismatch straight on the input at the 100 mVpp point.
+
+Common-mode loop peaking
+  With a 1.35 pF dominant pole the common-mode loop crossed at 18 to 55 MHz
+  with 10 to 39 degrees of phase margin, and its peaking carried vdd into the
+  outputs: the supply row gave -27.4 dB at ss_cold sample 6, 7 of 48 samples
+  over -30 dB (CI run of revision 35600b5, extracted). A 10.8 pF capacitor
+  brings the crossover to 3.5 to 9.6 MHz and the margin to 63 degrees or more.
+
+Gain against supply
+  At a fixed vctl the gain moved 5.6 dB for 100 mV of vdd, because the
+  steering reference, a tap of vcm, and the load current followed vdd through
+  bias_gen. A reference of ictl into rsil still gave 3.4 dB at tt and 3.6 dB
+  at ss_cold (supply bench, CI run of revision 35600b5), since ictl moved 2.7
+  to 3.6 percent and the mirror that folded it into the reference another
+  2.5 percent. The steering is 150 to 230 dB/V, so vref may move only about
+  2 mV. The core's PMOS pair is now cascoded, and ictl flows straight into the
+  reference divider with no mirror, for 0.92 dB at tt and 0.34 dB at ss_cold.
+  The attempts are in runs/gain_supply_attempts.md.
+
+ictl from core units
+  Taking ictl from two units of the core's 3.3 um by 0.15 um pair, under the
+  core's cascode, matched the core's supply rejection but put about 6 percent
+  of mismatch on ictl, and with it on the output common mode: one ss_cold
+  sample sat 45 mV high and its tails went into triode, for -20 dB of supply
+  rejection (psrr bench, ss_cold sample 4). ictl is again a long mirror of pm.
 
 Simulation time
 ---------------
@@ -87,10 +126,14 @@ Every operating point by gmin stepping
   and go straight to source stepping, which takes a third of the time: over
   their 48, 48 and 52 runs, 7 min, 8 min and 16 min of CPU against 21, 26 and
   23 min in the CI run of revision ffe11e0, with the same codes and figures
-  to 0.002 dB and 0.001 mV. The loop and model benches keep gmin stepping:
-  on the signal path with gain_ctrl alone, source stepping failed at three
-  vctl points at ss_cold and ngspice fell back to a transient operating point
-  (loop bench, development run), which the block runner stops on.
+  to 0.002 dB and 0.001 mV. The loop and model benches kept gmin stepping
+  while, on the signal path with gain_ctrl alone, source stepping failed at
+  three vctl points at ss_cold and ngspice fell back to a transient operating
+  point (loop bench, development run), which the block runner stops on. With
+  the common-mode loop in gain_ctrl, source stepping reaches every point of
+  the gain-law sweep at tt, ss_hot, ss_cold and ff_cold, 15 to 30 percent
+  sooner and with the same gains to 0.0002 dB, so their gain sweeps use it
+  too.
 
 Comparator decisions
   The comparator bench took 45 s a sample with 72 decisions a direction. With
@@ -418,8 +461,45 @@ Planted fault too weak
   seventh of the stage's. The planted model fault swaps stage 2's tail and
   bleed gate pins instead, which gives 22.8 dB at tt.
 
+Planted fault hidden by the common-mode loop
+  The planted gain fault gave gain_ctrl's tail diode a whole stage tail's
+  width, which cut the tails to a seventh. With the common-mode loop the
+  replica, a mirror of the same diode, falls by the same factor and the loop
+  restores the current, so the fault would no longer show. The fault now gives
+  the replica's tail device a stage tail's width instead, and the loop then
+  holds the stages at a twelfth of their current: 3.5 dB at tt (ac bench,
+  schematic stage).
+
 Layout
 ------
+
+Source wiring as large as Rs
+  Resistance extraction of the first drawn stage put about 25 ohm a side
+  between the pair's sources and the head of Rs, against Rs/2 of 30 ohm, for
+  8.86 dB against 10.02 dB with capacitance only (stage bench, tt). Rs sat at
+  the top of the cell and Cs at the bottom, joined through metal4, the tail
+  tracks and the rails with 2 to 4 cuts a via. The redrawn stage puts Rs
+  across the axis between the pair rows and Cs on the same source straps,
+  with about 60 cuts a level at the heads: 2.2 ohm a side and 0.13 dB
+  (``make stage-rc``, runs/stage_rc.md).
+
+Shorter Rs shorting the source nodes
+  With Rs at 36 um by 5 um the head pads of the redrawn stage landed on the
+  vdd straps and the extraction shorted srcp and srcn to vdd. Rs keeps 41.6 um
+  and widens to 5.78 um for the same resistance.
+
+Bleed well left floating
+  At 70 um by 1 um the bleed rows shrank to about 10 um a side and their vdd
+  tracks stopped short of the vdd straps, so LVS found the bleed well as a net
+  of its own. The tracks now run out to the straps whatever the bleed width.
+
+Antenna on the dac's bit lines
+  The kit's antenna deck found the b0 to b2 switch gates at ratios of 514,
+  545 and 289 against 200, from Metal3 bit lines running the height of the
+  cell. Dropping to a lower metal near the gate does not help, because the
+  deck counts every layer up to the one it checks. Each line now reaches its
+  gate over a 2 um Metal4 bridge, which leaves the Metal3 run off the gate
+  until Metal4, where only the bridge counts: 65.6 at worst.
 
 Gate stubs through the device
   LVS found every gate of the 0.13 um stage units tied to its drain. The stub

@@ -77,9 +77,27 @@ proc blocks::run {name body} {
         append text [read $channel]
         close $channel
     }
-    if {[regexp -line {^.*(Error|error:|failed|Timestep too small).*$} $text line]} {
-        error "ngspice reported a problem in $name: $line"
+    set problem [blocks::log_problem $text]
+    if {$problem ne ""} {
+        error "ngspice reported a problem in $name: $problem"
     }
+}
+
+# the first line of a run's output that voids it, or "". gmin stepping may fail on the way to an
+# operating point that source stepping then reaches, which is a good one; a transient fallback is not
+proc blocks::log_problem {text} {
+    foreach line [split $text \n] {
+        if {[regexp {gmin stepping failed} $line]} {
+            if {![regexp {Source stepping completed} $text]} {
+                return $line
+            }
+            continue
+        }
+        if {[regexp {Error|error:|failed|Timestep too small|Transient op} $line]} {
+            return $line
+        }
+    }
+    return ""
 }
 
 proc blocks::table {name} {
@@ -95,7 +113,7 @@ proc blocks::chain_gain {name circuit points frequency} {
 vctl vctl 0 0
 vip sp 0 dc 0.33 ac 0.5
 vin sn 0 dc 0.33 ac -0.5
-.options noopiter
+.options noopiter gminsteps=0
 .control
 op
 let cm = v(vcm)

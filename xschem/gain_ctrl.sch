@@ -69,7 +69,7 @@ C {lab_pin.sym} 1060 190 0 0 {name=l47 lab=cmo}
 C {lab_pin.sym} 1060 250 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 1020 220 0 0 {name=l49 lab=oa}
 C {lab_pin.sym} 1060 220 0 0 {name=l50 lab=vss}
-T {dominant pole of the common-mode loop, 10.8 pF for 66 degrees or more; at 1.35 pF the loop peaked near 30 MHz and carried vdd into the outputs} 1340 150 0 0 0.2 0.2 {}
+T {dominant pole of the common-mode loop, 10.8 pF for 63 degrees or more; at 1.35 pF the loop peaked near 30 MHz and carried vdd into the outputs} 1340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=Cc model=cap_cmim w=30e-6 l=30e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1300 190 0 0 {name=l51 lab=cmo}
 C {lab_pin.sym} 1300 250 0 0 {name=l52 lab=vss}
