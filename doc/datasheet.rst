@@ -69,7 +69,7 @@ Output common mode
   the reference divider, which makes vcmref 16.5 kohm times ictl plus 0.15 of
   an NMOS gate-source voltage. The first term follows 1/(mobility times
   resistance) and the second falls with temperature and rises in slow
-  silicon, so the sum stays between 0.31 and 0.39 V over the four corners.
+  silicon, so the outputs sit between 0.31 and 0.38 V over the four corners.
   The loop's dominant pole is a 10.8 pF capacitor, which gives it 63 degrees
   or more of phase margin at 3.5 to 9.6 MHz, at maximum gain and at vctl
   0.32 V (loop broken at the steering sink in a development deck, tt, ss_hot,
@@ -206,7 +206,7 @@ Operating conditions
      -
    * - Input common mode
      - vcm plus or minus 30 mV
-     - vcm is 0.25 to 0.42 V over the corners
+     - vcm is 0.32 to 0.38 V over the four corners, up to 0.43 V with fast transistors hot at 1.08 V
    * - Source resistance
      - 50 ohm a side
      - as simulated
@@ -289,7 +289,7 @@ the loop is still released, and overrange says so.
 Performance
 -----------
 
-The figures below come from the CI run of revision e10ae03 on a clean clone
+The figures below come from the CI run of revision cd58319 on a clean clone
 (``make test``, which runs ``signoff run`` on each configuration in signoff/),
 at the four corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with 12
@@ -300,10 +300,11 @@ A printed row has no limit, and its highest figure stands under Worst and its
 lowest under Best. In the Netlist column, "extracted and schematic" means
 that vga_stage and trim_dac are simulated from their extracted netlists
 (capacitance only) and every other cell from its schematic with estimated
-wire loads. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml,
-signoff/vga_stage.toml and signoff/trim_dac.toml, with every planted fault
-caught. The bandwidth's 500 MHz stretch row is missed, 436.7 MHz at ss_hot; a
-stretch row does not gate the verdict, and it stands in signoff/pending.
+wire loads. The rows of gain and bandwidth with margin, output common mode,
+gain against supply and the common-mode loop's undershoot are the project's
+own, from its signal-path margin work. The verdict of that
+run is SIGNOFF PASS for signoff/belvar.toml, signoff/vga_stage.toml and
+signoff/trim_dac.toml, with every planted fault caught.
 
 .. list-table::
    :header-rows: 1
@@ -317,79 +318,79 @@ stretch row does not gate the verdict, and it stands in signoff/pending.
      - Netlist
    * - Maximum gain at 100 MHz, extracted
      - at least 18
-     - 18.79 (ss_cold)
-     - 20.27
-     - 20.62 (ff_cold)
+     - 19.69 (ff_cold)
+     - 20.15
+     - 20.47 (ss_cold)
      - dB
      - extracted and schematic
    * - Bandwidth at maximum gain into the detector, extracted
      - at least 400
-     - 436.7 (ss_hot)
-     - 568.6
-     - 726 (ff_cold)
+     - 527.2 (ss_hot)
+     - 687.1
+     - 879.9 (ff_cold)
      - MHz
      - extracted and schematic
    * - Bandwidth at maximum gain, extracted (stretch)
      - at least 500 (stretch)
-     - 436.7 (ss_hot)
-     - 568.6
-     - 726 (ff_cold)
+     - 527.2 (ss_hot)
+     - 687.1
+     - 879.9 (ff_cold)
      - MHz
      - extracted and schematic
    * - Input-referred noise at 100 MHz, from .noise (stretch)
      - at most 5 (stretch)
-     - 3.435 (ss_hot)
-     - 2.653
-     - 2.077 (ff_cold)
+     - 3.296 (ss_hot)
+     - 2.658
+     - 2.149 (ff_cold)
      - nV/rtHz
      - extracted and schematic
    * - Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical
      - at most 1
-     - 0.5615 (tt)
-     - 0.5615
-     - 0.5615 (tt)
+     - 0.6404 (tt)
+     - 0.6404
+     - 0.6404 (tt)
      - dB
      - extracted and schematic
    * - Output amplitude spread, 20 to 100 mVpp differential at 200 MHz
      - at most 1
-     - 0.5615 (tt)
-     - 0.5615
-     - 0.2523 (ff_cold)
+     - 0.6603 (ss_hot)
+     - 0.6404
+     - 0.3605 (ss_cold)
      - dB
      - extracted and schematic
    * - Regulated output amplitude, differential (printed)
      - printed
-     - 97.41 (ff_cold)
-     - 96.98
-     - 95.55 (ss_hot)
+     - 100.3 (ss_hot)
+     - 97.08
+     - 96.86 (ss_cold)
      - mVpp
      - extracted and schematic
    * - Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step
      - at most 2
-     - 0.3364 (ss_hot)
-     - 0.1965
-     - 0.1064 (ff_cold)
+     - 0.3665 (ss_hot)
+     - 0.2214
+     - 0.1414 (ff_cold)
      - us
      - extracted and schematic
    * - AGC loop phase margin, loop assembled from transistor block runs at the corner
      - at least 60
-     - 71.93 (ff_cold)
-     - 82.05
-     - 85.51 (ss_hot)
+     - 78.27 (ff_cold)
+     - 81.06
+     - 87.06 (ss_hot)
      - deg
      - extracted and schematic
    * - Input-referred offset after trim, magnitude
      - at most 3
-     - 0.2536 (tt sample 2)
-     - 0.1471
-     - 0.0073 (ss_hot sample 8)
+     - 0.229 (tt sample 10)
+     - 0.0926
+     - 0.0043 (ss_hot sample 11)
      - mV
      - extracted and schematic
    * - Input-referred offset before trim, magnitude (printed)
      - printed
-     - 2.379 (ff_cold sample 4)
-     - 0.591
-     - 0.0077 (tt sample 3)
+     - 3.077 (ff_cold sample 9)
+     - 0.7699
+     - 0.0301 (tt sample 3)
      - mV
      - extracted and schematic
    * - Comparator offset referred to its input, magnitude
@@ -401,30 +402,30 @@ stretch row does not gate the verdict, and it stands in signoff/pending.
      - schematic
    * - Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm
      - at most -30
-     - -35.97 (ss_cold sample 10)
-     - -43.48
-     - -52.65 (ff_cold sample 12)
+     - -30.86 (ss_cold sample 4)
+     - -43.55
+     - -53.39 (ff_cold sample 2)
      - dB
      - extracted and schematic
    * - Power at maximum gain, typical
      - at most 8
-     - 5.078 (tt)
-     - 5.078
-     - 5.078 (tt)
+     - 5.033 (tt)
+     - 5.033
+     - 5.033 (tt)
      - mW
      - extracted and schematic
    * - Constant-gm reference within 2 percent of its final current after en rises
      - at most 1
-     - 0.09364 (ss_hot)
-     - 0.06954
-     - 0.0525 (ff_cold)
+     - 0.09902 (ss_hot)
+     - 0.0727
+     - 0.056 (ff_cold)
      - us
      - extracted and schematic
    * - Model gain against the transistors at 100 MHz, worst over the control range
      - at most 1
-     - 0.338 (ff_cold)
-     - 0.1626
-     - 0.1626 (tt)
+     - 0.1765 (ss_hot)
+     - 0.1329
+     - 0.1329 (tt)
      - dB
      - model against extracted and schematic
    * - Self-checking bench failures of the calibration logic
@@ -462,67 +463,109 @@ stretch row does not gate the verdict, and it stands in signoff/pending.
      - 0.1126 (tt)
      - ns
      - routed layout
+   * - Maximum gain at 100 MHz with 1 dB over the specification, extracted stage and dac
+     - at least 19
+     - 19.69 (ff_cold)
+     - 20.15
+     - 20.47 (ss_cold)
+     - dB
+     - extracted and schematic
+   * - Bandwidth from the passband at maximum gain, 20 MHz over the stretch, extracted stage and dac
+     - at least 520
+     - 527.2 (ss_hot)
+     - 687.1
+     - 879.9 (ff_cold)
+     - MHz
+     - extracted and schematic
+   * - Output common mode, least over the 20, 100 and 45 mVpp levels
+     - at least 0.28
+     - 0.314 (ss_cold)
+     - 0.3659
+     - 0.3779 (ss_hot)
+     - V
+     - extracted and schematic
+   * - Output common mode, greatest over the 20, 100 and 45 mVpp levels
+     - at most 0.40
+     - 0.3785 (ss_hot)
+     - 0.3664
+     - 0.3145 (ss_cold)
+     - V
+     - extracted and schematic
+   * - Chain gain change at 100 MHz and fixed vctl for 100 mV of vdd, worst over 0 to 14 dB of gain
+     - at most 1
+     - 0.925 (tt)
+     - 0.925
+     - 0.3421 (ss_cold)
+     - dB
+     - extracted and schematic
+   * - Output common-mode loop: undershoot after a 2 uA step into the replica node, share of the step, at maximum gain and vctl 0.32 V
+     - at most 10
+     - 5.861 (ff_cold)
+     - 2.383
+     - 0.6286 (ss_cold)
+     - percent
+     - extracted and schematic
    * - Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point
      - at most 3
-     - 1.646 (ff_cold sample 6)
-     - 0.3756
-     - 0.02094 (tt sample 4)
+     - 2.093 (ss_hot sample 10)
+     - 0.8665
+     - 0.103 (tt sample 7)
      - mV
      - extracted and schematic
    * - Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source
      - at most 10
-     - 6.624 (ss_hot)
-     - 3.76
-     - 2.608 (ff_cold)
+     - 7.886 (ss_hot)
+     - 3.659
+     - 2.297 (ff_cold)
      - percent
      - extracted and schematic
    * - Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst
      - at most 0.5
-     - 0.1369 (ss_hot)
-     - 0.0822
-     - 0.0822 (tt)
+     - 0.1355 (ss_hot)
+     - 0.0842
+     - 0.0783 (ss_cold)
      - dB
      - model against extracted and schematic
    * - Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks
      - 89.13 to 112.2
-     - 108 (ss_hot sample 8)
-     - 101.3
-     - 100.8 (tt sample 12)
+     - 92.4 (ss_cold sample 10)
+     - 100.3
+     - 100.7 (tt sample 5)
      - mVpp
      - schematic
    * - Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V
      - at most 6.67
-     - 5.105 (ss_hot, sigma of 12 samples)
-     - 4.385
-     - 2.425 (ss_cold, sigma of 12 samples)
+     - 4.521 (ss_hot, sigma of 12 samples)
+     - 4.37
+     - 3.291 (ss_cold, sigma of 12 samples)
      - percent
      - schematic
    * - Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V
      - at least 50
-     - 56.33 (ss_hot)
-     - 76.33
-     - 96.09 (ff_cold)
+     - 57.1 (ss_hot)
+     - 75.46
+     - 93.47 (ff_cold)
      - mV
      - schematic
    * - Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V
      - at least 50
-     - 236.8 (ss_hot)
-     - 361.9
-     - 486.4 (ff_cold)
+     - 231.6 (ss_hot)
+     - 368.1
+     - 506.1 (ff_cold)
      - mV
      - schematic
    * - Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp
      - 89.13 to 112.2
-     - 95.55 (ss_hot)
-     - 96.98
-     - 97.41 (ff_cold)
+     - 96.86 (ss_cold)
+     - 97.08
+     - 100.3 (ss_hot)
      - mVpp
      - extracted and schematic
    * - Level at vset 0.30 V against 0.15 V, departure from proportional
      - -0.5 to 0.5
-     - 0.2864 (ff_cold)
-     - 0.2475
-     - 0.0854 (ss_cold)
+     - 0.2829 (ss_hot)
+     - 0.2571
+     - 0.1703 (ss_cold)
      - dB
      - extracted and schematic
 
@@ -541,9 +584,9 @@ extracted netlists.
      - Netlist
    * - Gain of one stage at 100 MHz, maximum gain, loaded by the next stage, extracted
      - at least 9
-     - 10.01 (ss_hot)
-     - 10.02
-     - 10.64 (ss_cold)
+     - 10 (ff_cold)
+     - 10.06
+     - 10.65 (ss_cold)
      - dB
      - extracted
    * - Worst differential nonlinearity over the 64 codes at range 01, with mismatch
@@ -553,6 +596,44 @@ extracted netlists.
      - 0.01053 (ss_hot sample 4)
      - LSB
      - extracted
+
+The crossed corners are a configuration of their own,
+signoff/belvar_crossed.toml, with ss transistors and bcs passives and ff
+transistors and wcs passives each at -20 and 85 C, sf at -20 C and fs at
+85 C, all at 1.08 V, and no mismatch samples. Its verdict in the same run is
+SIGNOFF OPEN: the level at ff_hot_slowrc is in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Typical (tt)
+     - Best
+     - Unit
+     - Netlist
+   * - Maximum gain at 100 MHz, extracted stage and dac
+     - at least 18.3
+     - 19.34 (ss_hot_fastrc)
+     - -
+     - 20.36 (ff_hot_slowrc)
+     - dB
+     - extracted and schematic
+   * - Bandwidth from the passband at maximum gain, extracted stage and dac
+     - at least 520
+     - 533.2 (ff_hot_slowrc)
+     - -
+     - 857.4 (ss_cold_fastrc)
+     - MHz
+     - extracted and schematic
+   * - Regulated level at vset 0.25 V after the detector trim, detector and loop blocks
+     - 89.13 to 112.2
+     - 123.6 (ff_hot_slowrc)
+     - -
+     - 100.6 (ss_hot_fastrc)
+     - mVpp
+     - schematic
 
 Level on every part
 -------------------
@@ -567,9 +648,11 @@ three tone levels, or an operating point that ngspice reached only by its
 transient fallback fails the sample instead of giving a figure. ``make level-samples`` runs the whole
 circuit, calibration and loop, with the same 12 seeds at tt and ss_cold, and
 the level bench beside it (runs/level_system.md, extracted stage and dac,
-other cells schematic). The kit draws each device's mismatch in netlist
-order, so one seed is a different part in each bench, and the two compare as
-distributions:
+other cells schematic). That record was made at revision 19af60b, before the
+signal-path margin work changed the stages, gain_ctrl and bias_gen, and was
+not rerun since; the level bench's rows above are of the current design. The
+kit draws each device's mismatch in netlist order, so one seed is a
+different part in each bench, and the two compare as distributions:
 
 .. list-table::
    :header-rows: 1
@@ -622,7 +705,7 @@ Figures
 
    Signal path at maximum gain, loaded by the detector and 50 fF a side, with
    the input common mode 30 mV below vcm, at the four corners. ac bench of the
-   CI run of revision e10ae03, extracted and schematic.
+   CI run of revision cd58319, extracted and schematic.
 
 .. figure:: model_gain_tt.png
 
@@ -642,19 +725,19 @@ Figures
    Whole circuit with the calibration logic at tt: calibration with the input
    quiet until done at 2.29 us, then 200 MHz at 20, 100 and 45 mVpp. The
    upper trace is outp - outn and the lower one vctl. system bench of the CI
-   run of revision e10ae03, extracted and schematic.
+   run of revision cd58319, extracted and schematic.
 
 .. figure:: offset_trim.png
 
    Input-referred offset magnitude before and after calibration over the 12
    mismatch samples at each corner. trim bench of the CI run of revision
-   e10ae03, extracted and schematic.
+   cd58319, extracted and schematic.
 
 .. figure:: level_trim.png
 
    Regulated level at vset 0.25 V after the detector trim over the 12
    mismatch samples at each corner, with the window of 1 dB about 100 mVpp.
-   level bench of the CI run of revision e10ae03, schematic.
+   level bench of the CI run of revision cd58319, schematic.
 
 .. figure:: vga_stage_layout.png
 
@@ -741,49 +824,49 @@ are in runs/model_sweep.md.
      - gain_err_db
      - level_err_db
    * - tt
-     - 0.283, 14.91
-     - 0.282, 14.96
-     - 28.84
-     - 31.76
-     - 99.9
-     - 6.58
-     - 15.3
-     - 46.0
-     - 0.163
-     - 0.082
+     - 0.233, 17.16
+     - 0.232, 17.21
+     - 28.80
+     - 31.67
+     - 98.6
+     - 6.47
+     - 15.2
+     - 64.6
+     - 0.133
+     - 0.084
    * - ss_hot
-     - 0.270, 14.94
-     - 0.267, 14.99
-     - 28.61
-     - 31.22
-     - 69.2
-     - 5.21
+     - 0.234, 17.32
+     - 0.234, 17.36
+     - 28.68
+     - 31.14
+     - 69.9
+     - 5.28
      - 15.0
-     - 31.5
-     - 0.174
-     - 0.137
+     - 54.1
+     - 0.176
+     - 0.136
    * - ss_cold
-     - 0.256, 14.90
-     - 0.253, 14.94
-     - 35.51
-     - 38.54
-     - 86.8
-     - 4.32
-     - 15.8
-     - 7.5
-     - 0.255
-     - 0.086
+     - 0.235, 17.33
+     - 0.235, 17.38
+     - 35.94
+     - 38.96
+     - 91.0
+     - 4.55
+     - 16.0
+     - 51.1
+     - 0.175
+     - 0.078
    * - ff_cold
-     - 0.290, 14.90
-     - 0.290, 14.95
-     - 27.36
-     - 30.67
-     - 145.7
-     - 9.02
-     - 17.0
-     - 67.3
-     - 0.338
-     - 0.096
+     - 0.228, 17.11
+     - 0.227, 17.15
+     - 27.42
+     - 30.69
+     - 140.0
+     - 8.52
+     - 16.8
+     - 79.8
+     - 0.176
+     - 0.092
 
 Open items
 ----------

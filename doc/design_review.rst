@@ -273,7 +273,7 @@ gain_ctrl's tail replica in finding 20, which stands in ``signoff/pending``.
      - gain_ctrl holds the output common mode: a replica of a stage side gives
        vcm, and an amplifier on the steering current holds it at vcmref,
        16.5 kohm times ictl plus 0.15 of an NMOS gate-source voltage, which
-       stays within 0.31 to 0.39 V over the corners. Its compensation is
+       puts the outputs at 0.31 to 0.38 V over the corners. Its compensation is
        10.8 pF.
      - rows vcmo_low and vcmo_high (system bench, every corner, output common
        mode at each of the three levels) and cm_loop_ring (cmloop bench, the

@@ -298,13 +298,21 @@ Regulated level hot
   At ff transistors with wcs passives, 85 C and 1.08 V the loop regulated at
   205 mVpp and the spread was 2.25 dB (system bench, ``make
   crossed-belvar``), because the detector's conversion gain falls hot and
-  maximum gain cannot reach that level at 20 mVpp. Not mended; listed as
-  crossed-agc.
+  maximum gain cannot reach that level at 20 mVpp. With the replica set point
+  the level there is 118.8 mVpp, 1.5 dB high, with a spread of 1.38 dB, and
+  116.6 mVpp with 1.78 dB at ff transistors with bcs passives, 85 C and
+  1.08 V (``make crossed-belvar``, runs/crossed_belvar.md). The level bench
+  finds the replica's balance at vset 0.15 V at 5.6 mV there against 10.5 to
+  13 mV at the other crossed corners, so the signal squarer and the replica
+  part at fast transistors hot. Not mended; row crossed_level of
+  signoff/belvar_crossed.toml stands in signoff/pending.
 
 Solver stall in one trim sample
   One trim run (ss_hot, sample 9) stopped with a time step too small at 5 ns,
   on a thermal node of a bias_gen resistor, while bias_gen was off. A 1 Tohm
-  shunt on every node (option rshunt) lets it run; it carries 1 pA at 1 V.
+  shunt on every node (option rshunt) let it run; it carries 1 pA at 1 V.
+  Since the extraction drops the resistor bodies' capacitor-only nodes, the
+  trim bench runs all 48 samples without it (CI run of revision cd58319).
 
 Level accuracy
 --------------

@@ -23,40 +23,46 @@ belvar is the baseband variable-gain amplifier, with automatic gain control, for
 
 ## Results
 
-The table is spec/table.md of the CI run of revision e10ae03 on a clean clone (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator, supply and level rows). vga_stage and trim_dac are drawn, and every analog bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The level bench runs the squarers, det_load and the error OTA from their schematics, the model rows compare the Verilog-A model with the transistor netlists, the logic rows are RTL in Icarus, and the flow rows are the routed sar_cal. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml, and the drawn cells' own configurations end SIGNOFF PASS too: stage gain at 100 MHz at least 10.01 dB (limit 9 dB, ss_hot) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner). The bandwidth's 500 MHz stretch row is missed, 436.7 MHz at ss_hot now that the bandwidth is read from the passband; a stretch row does not gate the verdict, and it stands in signoff/pending with the other open items, such as the crossed corners, which the datasheet describes. The run took 1768 s on 8 cores.
+The table is spec/table.md of the CI run of revision cd58319 on a clean clone (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator, supply and level rows). vga_stage and trim_dac are drawn, and every analog bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The level bench runs the squarers, det_load and the error OTA from their schematics, the model rows compare the Verilog-A model with the transistor netlists, the logic rows are RTL in Icarus, and the flow rows are the routed sar_cal. The rows after the flow's are the project's own: the gain and bandwidth with margin, the output common mode, the gain against supply at a fixed vctl, the common-mode loop's damping, and the rows of the earlier work on offset and level. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml, and the drawn cells' own configurations end SIGNOFF PASS too: stage gain at 100 MHz at least 10.0 dB (limit 9 dB, ff_cold) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner). The crossed corners, signoff/belvar_crossed.toml, end SIGNOFF OPEN: gain at least 19.34 dB and bandwidth at least 533 MHz at all six, but the level at ff transistors with wcs passives, 85 C, is 123.6 mVpp, which stands in signoff/pending with the other open items that the datasheet describes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 100 MHz, extracted | at least 18 | 18.789 | dB | ss_cold | 18.789 | 20.622 | met on the schematic |
-| Bandwidth at maximum gain into the detector, extracted | at least 400 | 436.66 | MHz | ss_hot | 436.66 | 725.95 | met on the schematic |
-| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 436.66 | MHz | ss_hot | 436.66 | 725.95 | missed on the schematic (stretch) |
-| Input-referred noise at 100 MHz, from .noise (stretch) | at most 5 | 3.4349 | nV/rtHz | ss_hot | 2.0771 | 3.4349 | met on the schematic (stretch) |
-| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.5615 | dB | tt | 0.5615 | 0.5615 | met on the schematic |
-| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.5615 | dB | tt | 0.2523 | 0.5615 | met on the schematic |
-| Regulated output amplitude, differential (printed) | no limit | 96.98 | mVpp | tt | 95.552 | 97.413 | measured on the schematic (stretch) |
-| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.3364 | us | ss_hot | 0.1064 | 0.3364 | met on the schematic |
-| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 71.93 | deg | ff_cold | 71.93 | 85.51 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 3 | 0.2536 | mV | tt sample 2 | 0.0073 | 0.2536 | met on the schematic |
-| Input-referred offset before trim, magnitude (printed) | no limit | 0.1673 | mV | tt sample 1 | 0.0077 | 2.3787 | measured on the schematic (stretch) |
+| Maximum gain at 100 MHz, extracted | at least 18 | 19.692 | dB | ff_cold | 19.692 | 20.468 | met on the schematic |
+| Bandwidth at maximum gain into the detector, extracted | at least 400 | 527.22 | MHz | ss_hot | 527.22 | 879.88 | met on the schematic |
+| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 527.22 | MHz | ss_hot | 527.22 | 879.88 | met on the schematic (stretch) |
+| Input-referred noise at 100 MHz, from .noise (stretch) | at most 5 | 3.2958 | nV/rtHz | ss_hot | 2.1487 | 3.2958 | met on the schematic (stretch) |
+| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.6404 | dB | tt | 0.6404 | 0.6404 | met on the schematic |
+| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.6603 | dB | ss_hot | 0.3605 | 0.6603 | met on the schematic |
+| Regulated output amplitude, differential (printed) | no limit | 97.084 | mVpp | tt | 96.858 | 100.25 | measured on the schematic (stretch) |
+| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.3665 | us | ss_hot | 0.1414 | 0.3665 | met on the schematic |
+| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 78.27 | deg | ff_cold | 78.27 | 87.06 | met on the schematic |
+| Input-referred offset after trim, magnitude | at most 3 | 0.229 | mV | tt sample 10 | 0.0043 | 0.229 | met on the schematic |
+| Input-referred offset before trim, magnitude (printed) | no limit | 0.4529 | mV | tt sample 1 | 0.0301 | 3.0773 | measured on the schematic (stretch) |
 | Comparator offset referred to its input, magnitude | at most 1.5 | 1.0667 | mV | ff_cold sample 7 | 0 | 1.0667 | met on the schematic |
-| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -35.967 | dB | ss_cold sample 10 | -52.655 | -35.967 | met on the schematic |
-| Power at maximum gain, typical | at most 8 | 5.0782 | mW | tt | 5.0782 | 5.0782 | met on the schematic |
-| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.093642 | us | ss_hot | 0.0525 | 0.093642 | met on the schematic |
-| Model gain against the transistors at 100 MHz, worst over the control range | at most 1 | 0.338 | dB | ff_cold | 0.1626 | 0.338 | met on the schematic |
+| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -30.86 | dB | ss_cold sample 4 | -53.387 | -30.86 | met on the schematic |
+| Power at maximum gain, typical | at most 8 | 5.0329 | mW | tt | 5.0329 | 5.0329 | met on the schematic |
+| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.099022 | us | ss_hot | 0.056 | 0.099022 | met on the schematic |
+| Model gain against the transistors at 100 MHz, worst over the control range | at most 1 | 0.1765 | dB | ss_hot | 0.1329 | 0.1765 | met on the schematic |
 | Self-checking bench failures of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack, slow corner, 5 percent derate | at least 0 | 0.3428 | ns | tt | 0.3428 | 0.3428 | met |
 | Worst setup or hold slack, fast corner, 5 percent derate | at least 0 | 0.1126 | ns | tt | 0.1126 | 0.1126 | met |
-| Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 1.6458 | mV | ff_cold sample 6 | 0.020938 | 1.6458 | met on the schematic |
-| Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source | at most 10 | 6.6236 | percent | ss_hot | 2.6084 | 6.6236 | met on the schematic |
-| Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst | at most 0.5 | 0.1369 | dB | ss_hot | 0.0822 | 0.1369 | met on the schematic |
-| Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks | at least 89.13, at most 112.2 | 107.99 | mVpp | ss_hot sample 8 | 94.198 | 107.99 | met on the schematic |
-| Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V | at most 6.67 | 5.105 | percent | ss_hot, sigma of 12 samples | 2.4245 | 5.105 | met on the schematic |
-| Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V | at least 50 | 56.327 | mV | ss_hot | 56.327 | 96.092 | met on the schematic |
-| Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V | at least 50 | 236.8 | mV | ss_hot | 236.8 | 486.41 | met on the schematic |
-| Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp | at least 89.13, at most 112.2 | 95.552 | mVpp | ss_hot | 95.552 | 97.413 | met on the schematic |
-| Level at vset 0.30 V against 0.15 V, departure from proportional | at least -0.5, at most 0.5 | 0.2864 | dB | ff_cold | 0.0854 | 0.2864 | met on the schematic |
+| Maximum gain at 100 MHz with 1 dB over the specification, extracted stage and dac | at least 19 | 19.692 | dB | ff_cold | 19.692 | 20.468 | met on the schematic |
+| Bandwidth from the passband at maximum gain, 20 MHz over the stretch, extracted stage and dac | at least 520 | 527.22 | MHz | ss_hot | 527.22 | 879.88 | met on the schematic |
+| Output common mode, least over the 20, 100 and 45 mVpp levels | at least 0.28 | 0.314 | V | ss_cold | 0.314 | 0.3779 | met on the schematic |
+| Output common mode, greatest over the 20, 100 and 45 mVpp levels | at most 0.4 | 0.3785 | V | ss_hot | 0.3145 | 0.3785 | met on the schematic |
+| Chain gain change at 100 MHz and fixed vctl for 100 mV of vdd, worst over 0 to 14 dB of gain | at most 1 | 0.92497 | dB | tt | 0.34207 | 0.92497 | met on the schematic |
+| Output common-mode loop: undershoot after a 2 uA step into the replica node, share of the step, at maximum gain and vctl 0.32 V | at most 10 | 5.8614 | percent | ff_cold | 0.62858 | 5.8614 | met on the schematic |
+| Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 2.0933 | mV | ss_hot sample 10 | 0.10298 | 2.0933 | met on the schematic |
+| Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source | at most 10 | 7.8858 | percent | ss_hot | 2.2975 | 7.8858 | met on the schematic |
+| Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst | at most 0.5 | 0.1355 | dB | ss_hot | 0.0783 | 0.1355 | met on the schematic |
+| Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks | at least 89.13, at most 112.2 | 92.397 | mVpp | ss_cold sample 10 | 92.397 | 103.61 | met on the schematic |
+| Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V | at most 6.67 | 4.521 | percent | ss_hot, sigma of 12 samples | 3.2914 | 4.521 | met on the schematic |
+| Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V | at least 50 | 57.098 | mV | ss_hot | 57.098 | 93.466 | met on the schematic |
+| Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V | at least 50 | 231.57 | mV | ss_hot | 231.57 | 506.12 | met on the schematic |
+| Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp | at least 89.13, at most 112.2 | 96.858 | mVpp | ss_cold | 96.858 | 100.25 | met on the schematic |
+| Level at vset 0.30 V against 0.15 V, departure from proportional | at least -0.5, at most 0.5 | 0.2829 | dB | ss_hot | 0.1703 | 0.2829 | met on the schematic |
 
 ![Output and vctl of the system bench at tt](doc/system_tt.png)
 
@@ -69,7 +75,7 @@ Output difference and vctl of the system bench at tt in the same run (extracted 
 | vdd, vss | supply | Analog supply, 1.08 to 1.32 V |
 | vddd | supply | Supply of the calibration logic and its drivers, same range |
 | inp, inn | input | Differential input from the I mixer, DC coupled. Its common mode must follow vcm within 30 mV |
-| vcm | output | Replica of the output common mode (0.25 to 0.42 V over corners), a high-impedance reference for the mixer's common-mode loop |
+| vcm | output | Replica of the output common mode, held at 0.32 to 0.38 V over the four corners (up to 0.43 V with fast transistors hot at 1.08 V), a high-impedance reference for the mixer's common-mode loop |
 | outp, outn | output | Differential output, loaded by the detector and up to 50 fF per side |
 | vset | input | AGC set point, 0.15 to 0.30 V referred to vss. The regulated level is 100 mVpp at 0.25 V and follows vset in proportion within 0.5 dB. The input is a pair of rsil dividers: it draws 1 to 8 uA over that range, about 28 kohm incremental, so a source resistance of 100 ohm moves the level by under 0.02 dB |
 | en | input | Low powers the block down and resets the logic. It must be low while the supplies ramp. A rising edge starts calibration |
@@ -86,7 +92,7 @@ The subcircuit belvar (spice/belvar.spice, with spice/belvar_analog.spice, spice
 
 Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs, and rsil loads to vss. The zero 1/(Rs Cs) sits just under the output pole, so the bandwidth rises by about 1 + gm Rs/2 at the cost of the same factor in gain. Gain control acts on the tail current: a weak-inversion steering pair in gain_ctrl divides a current between the tail mirror and the bleed mirror, and a PMOS bleed into each load supplies what the tail gives up, so the load current stays fixed across gain. The tail current, and so the gain, is exponential in vctl, which keeps the loop gain nearly constant in dB.
 
-The output common mode is held by a loop in gain_ctrl. A replica of one stage side, a fourteenth of its tail and bleed into fourteen times its load, gives vcm, and an amplifier compares vcm with a reference vcmref and sets the current that the steering pair divides. vcmref adds 0.3 of an NMOS gate-source voltage, which falls with temperature and rises in slow silicon, to the bias current into rsil, which does the opposite, so the output common mode stays between 0.30 and 0.39 V at every corner and moves under a millivolt with gain. A constant-gm bias alone would let it follow 1/(mobility times resistance), from 0.25 V at ss_cold to 0.45 V with fast transistors hot, and take the gain down with it at the cold corners. The steering pair's reference is 0.7 vcmref, so the regulated vctl still sits near the detector trim's mid point.
+The output common mode is held by a loop in gain_ctrl. A replica of one stage side, a fourteenth of its tail and bleed into fourteen times its load, gives vcm, and an amplifier compares vcm with a reference vcmref and sets the current that the steering pair divides. vcmref adds 0.3 of an NMOS gate-source voltage, which falls with temperature and rises in slow silicon, to the bias current into rsil, which does the opposite, so the output common mode stays between 0.31 and 0.38 V at the four corners and moves under a millivolt with gain (system bench). A constant-gm bias alone would let it follow 1/(mobility times resistance), from 0.25 V at ss_cold to 0.45 V with fast transistors hot, and take the gain down with it at the cold corners. The steering pair's reference is 0.7 vcmref, so the regulated vctl still sits near the detector trim's mid point.
 
 The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs, with its lower pair and its quad biased apart so that the lower pair keeps its Vsd at ss_cold. Its output currents flow into det_load, rsil loads with a ripple filter. The set point is a replica squarer of sixteen times the signal squarer's widths and current, drawn as four separate units, which takes a DC differential input of 0.129 vset from rsil dividers and makes the same square law with about half the mismatch. A sine of peak A balances a DC input of A/sqrt(2), so the level is a ratio of resistors times vset over process, supply and temperature. The error OTA has two equal PMOS pairs on one mirror load, the signal detector against the replica, both at the detector's output common mode, and it integrates onto a 12 pF loop capacitor through a switch that is open during calibration.
 
@@ -139,7 +145,7 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, OpenVAF
     make          # netlists, layouts, extraction, the logic library, the model, and the whole circuit at tt with build/plots/system_tt.png
     make test     # tcltest cases, then signoff run on each configuration in signoff/
 
-Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches at the crossed corners of runs/crossed_corners.toml), `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep) and `make level-samples` (the whole circuit with the level bench's 12 seeds at tt and ss_cold, beside the level bench; a seed draws a different part in each netlist, so they compare as distributions). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells with KLayout and ImageMagick.
+Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches and the whole circuit at the crossed corners of runs/crossed_corners.toml, which add the supply ends ff_hot_low and ss_cold_high to those of signoff/belvar_crossed.toml), `make stage-rc` (the stage bench on Magic's resistance and capacitance extraction of vga_stage at tt and ss_cold, against the capacitance-only netlist), `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep) and `make level-samples` (the whole circuit with the level bench's 12 seeds at tt and ss_cold, beside the level bench; a seed draws a different part in each netlist, so they compare as distributions). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells with KLayout and ImageMagick.
 
 ## Layout of the repository
 
