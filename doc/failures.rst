@@ -72,14 +72,14 @@ Common-mode loop peaking
   With a 1.35 pF dominant pole the common-mode loop crossed at 18 to 55 MHz
   with 10 to 39 degrees of phase margin, and its peaking carried vdd into the
   outputs: the supply row gave -27.4 dB at ss_cold sample 6, 7 of 48 samples
-  over -30 dB (CI run of revision 35600b5, extracted). A 10.8 pF capacitor
+  over -30 dB (CI run of revision 594ff67, extracted). A 10.8 pF capacitor
   brings the crossover to 3.5 to 9.6 MHz and the margin to 63 degrees or more.
 
 Gain against supply
   At a fixed vctl the gain moved 5.6 dB for 100 mV of vdd, because the
   steering reference, a tap of vcm, and the load current followed vdd through
   bias_gen. A reference of ictl into rsil still gave 3.4 dB at tt and 3.6 dB
-  at ss_cold (supply bench, CI run of revision 35600b5), since ictl moved 2.7
+  at ss_cold (supply bench, CI run of revision 594ff67), since ictl moved 2.7
   to 3.6 percent and the mirror that folded it into the reference another
   2.5 percent. The steering is 150 to 230 dB/V, so vref may move only about
   2 mV. The core's PMOS pair is now cascoded, and ictl flows straight into the

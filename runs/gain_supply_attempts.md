@@ -7,7 +7,7 @@ Attempts 1 to 4 ran a development deck of the same circuit as the supply bench a
 | Attempt | Change | tt | ss_cold | What moved |
 |---|---|---|---|---|
 | Before | vref a tap of vcm, load current from ictl through mirrors | 3.1 to 5.8 dB | not run | vcm 38 mV and the current 9 percent for 100 mV |
-| 1 | Common-mode loop on vcmref = 0.3 Vgs + ictl into rsil, vref = 0.7 vcmref (revision 35600b5) | 1.5 to 3.2 dB; 3.44 dB in the supply bench | 1.9 to 3.3 dB; 3.63 dB in the supply bench | ictl +2.7 percent, and the NMOS mirror into the reference another 2.5 percent, whose drain follows vdd |
+| 1 | Common-mode loop on vcmref = 0.3 Vgs + ictl into rsil, vref = 0.7 vcmref (revision 594ff67) | 1.5 to 3.2 dB; 3.44 dB in the supply bench | 1.9 to 3.3 dB; 3.63 dB in the supply bench | ictl +2.7 percent, and the NMOS mirror into the reference another 2.5 percent, whose drain follows vdd |
 | 2 | As 1, with the reference mirrors at L = 6 um and the bias core's pair at L = 0.6 um | 1.5 to 2.4 dB | 2.0 to 3.6 dB | at ss_cold the core's NMOS cascodes leave saturation, so its current still moves 3.2 percent |
 | 3 | As 1, with vref from a divider of an NMOS gate-source voltage | 1.0 to 1.7 dB | 1.5 to 2.6 dB | the diode's current still follows the mirror |
 | 4 | Core PMOS pair cascoded, ictl from two core units under the cascode, ictl straight into the reference divider | 0.79 dB | 0.21 dB | met, but the short ictl units put 6 percent of mismatch on the output common mode (psrr bench, ss_cold sample 4: -20 dB) |
