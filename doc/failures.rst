@@ -181,6 +181,14 @@ CI over its 30 minutes
   run of ffe11e0 with the same deck, so the margin under 30 minutes is within
   what the machine's speed moves.
 
+CI over 30 minutes again
+  The crossed configuration (ac and level at six corners), the supply and
+  common-mode-loop benches and the fault on the common-mode loop added about
+  1000 CPU seconds, and the clean-clone run of revision ebff9f8 took 2100 s
+  on 8 cores, against 30 minutes. The trim bench's 48 runs (4140 CPU seconds)
+  and the system bench (621 s a corner) are still the largest parts. Not
+  mended; listed as ci-wall-time.
+
 Detailed routing held up by one pin
   The flow bench took 549 s, 7.5 minutes of it in detailed routing, of which
   6 minutes went on a single Metal3 spacing violation between the clk pin and
