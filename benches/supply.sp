@@ -46,15 +46,15 @@ while $index < 23
   set vnow = $&vnow
   alter vctl dc = $vnow
   alter vsup dc = $low
-  op
-  let ctl = min(v(vdd) - v(xcore.xctl.dx) - @n.xcore.xctl.xmdt.nsg13_lv_pmos[vdss], v(xcore.xctl.dx) - v(xcore.vtail) - @n.xcore.xctl.xmdr.nsg13_lv_pmos[vdss])
-  let ctl = min(ctl, min(v(xcore.xctl.ns) - v(xcore.xctl.nt) - @n.xcore.xctl.xmsa.nsg13_lv_pmos[vdss], v(xcore.xctl.ns) - v(xcore.xctl.nb) - @n.xcore.xctl.xmsb.nsg13_lv_pmos[vdss]))
-  let ctl = min(ctl, min(v(xcore.vtail) - @n.xcore.xctl.xmnt2.nsg13_lv_nmos[vdss], v(xcore.vbleed) - @n.xcore.xctl.xmnb2.nsg13_lv_nmos[vdss]))
-  set ctl = $&ctl
   ac lin 1 100meg 100meg
   let g = db(v(outp) - v(outn))
   set glow = $&g
   if $glow ge 0 and $glow le 14
+    op
+    let ctl = min(v(vdd) - v(xcore.xctl.dx) - @n.xcore.xctl.xmdt.nsg13_lv_pmos[vdss], v(xcore.xctl.dx) - v(xcore.vtail) - @n.xcore.xctl.xmdr.nsg13_lv_pmos[vdss])
+    let ctl = min(ctl, min(v(xcore.xctl.ns) - v(xcore.xctl.nt) - @n.xcore.xctl.xmsa.nsg13_lv_pmos[vdss], v(xcore.xctl.ns) - v(xcore.xctl.nb) - @n.xcore.xctl.xmsb.nsg13_lv_pmos[vdss]))
+    let ctl = min(ctl, min(v(xcore.vtail) - @n.xcore.xctl.xmnt2.nsg13_lv_nmos[vdss], v(xcore.vbleed) - @n.xcore.xctl.xmnb2.nsg13_lv_nmos[vdss]))
+    set ctl = $&ctl
     let high = $low + 0.1
     alter vsup dc = $&high
     ac lin 1 100meg 100meg

@@ -1,5 +1,4 @@
 # picture of a drawn cell in the kit's layer colours: klayout -b -r layout_plot.py -rd gds=CELL.gds -rd png=CELL.png
-import klayout.db as db
 import klayout.lay as lay
 
 view = lay.LayoutView()
