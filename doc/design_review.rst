@@ -298,7 +298,8 @@ gain_ctrl's tail replica in finding 20, which stands in ``signoff/pending``.
      - serious
      - vga_stage redrawn with Rs across the axis between the pair rows, Cs on
        the same source straps and about 60 cuts a level at the heads: 2.2 ohm
-       a side.
+       a side, solved from the resistance extraction's network in an
+       unrecorded development script.
      - ``make stage-rc`` (runs/stage_rc.md): 9.92 dB with resistance against
        10.06 dB with capacitance only at tt, 10.53 against 10.65 at ss_cold.
    * - 22
@@ -315,7 +316,8 @@ gain_ctrl's tail replica in finding 20, which stands in ``signoff/pending``.
        three trim_dac switch gates at ratios up to 545 against 200.
      - serious
      - Each trim_dac bit line reaches its switch gate over a 2 um Metal4
-       bridge (worst ratio 65.6), and the kit's antenna deck runs on every
+       bridge (worst ratio 65.6, from a development run of the deck with its
+       limit lowered to report every gate), and the kit's antenna deck runs on every
        drawn cell as ``make antenna`` in ``make test``, failing on any item.
      - ``make antenna`` in CI (no item on vga_stage or trim_dac); the pending
        row drawn-cell-antenna says that signoff runs no antenna rules for

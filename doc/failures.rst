@@ -496,7 +496,8 @@ Source wiring as large as Rs
   the top of the cell and Cs at the bottom, joined through metal4, the tail
   tracks and the rails with 2 to 4 cuts a via. The redrawn stage puts Rs
   across the axis between the pair rows and Cs on the same source straps,
-  with about 60 cuts a level at the heads: 2.2 ohm a side and 0.13 dB
+  with about 60 cuts a level at the heads: 2.2 ohm a side (solved from
+  the extraction's resistor network in an unrecorded development script) and 0.13 dB
   (``make stage-rc``, runs/stage_rc.md).
 
 Shorter Rs shorting the source nodes
@@ -515,7 +516,8 @@ Antenna on the dac's bit lines
   cell. Dropping to a lower metal near the gate does not help, because the
   deck counts every layer up to the one it checks. Each line now reaches its
   gate over a 2 um Metal4 bridge, which leaves the Metal3 run off the gate
-  until Metal4, where only the bridge counts: 65.6 at worst.
+  until Metal4, where only the bridge counts: 65.6 at worst, in a
+  development run of the deck with its limit lowered to report every gate.
 
 Gate stubs through the device
   LVS found every gate of the 0.13 um stage units tied to its drain. The stub

@@ -130,7 +130,7 @@ sar_cal has two benches in Icarus, run together as the logic bench (benches/logi
 
 vga_stage and trim_dac are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and draw the wiring. Each script takes its device sizes from variables at its top, which match the schematic, and runs in a few seconds.
 
-In vga_stage the pair is common centroid in two rows inside a substrate guard ring, with dummies at both ends of every pair and tail row. Rs lies across the mirror axis between the pair rows, and the Cs columns sit on the same source straps, so the wiring between the pair's sources and the head of Rs is about 2.2 ohm a side against Rs/2 of 25 ohm (Magic's resistance extraction, `make stage-rc`, runs/stage_rc.md: it costs the stage 0.13 dB of gain and 5 percent of bandwidth at tt against the capacitance-only netlist). The loads are four bars in ABBA order, the bleeds sit between the loads and the pair, vdd and vss are rails along the top and bottom edges, and every pin is on metal at the cell's edge. Wires and cuts are sized for 1.5 mA a side against the current limits of the process specification (Section 2.15), which no deck checks. In trim_dac the unit sources form an array with the larger bits' units spread about its centre, each bit line reaches its switch gate over a short Metal4 bridge so that the long Metal3 run never hangs on a gate, vdd and vss are edge rails, and every pin is at the bottom edge.
+In vga_stage the pair is common centroid in two rows inside a substrate guard ring, with dummies at both ends of every pair and tail row. Rs lies across the mirror axis between the pair rows, and the Cs columns sit on the same source straps, so the wiring between the pair's sources and the head of Rs is about 2.2 ohm a side against Rs/2 of 25 ohm, solved from the resistor network of Magic's resistance extraction in a development script that is not recorded (Magic's resistance extraction, `make stage-rc`, runs/stage_rc.md: it costs the stage 0.13 dB of gain and 5 percent of bandwidth at tt against the capacitance-only netlist). The loads are four bars in ABBA order, the bleeds sit between the loads and the pair, vdd and vss are rails along the top and bottom edges, and every pin is on metal at the cell's edge. Wires and cuts are sized for 1.5 mA a side against the current limits of the process specification (Section 2.15), which no deck checks. In trim_dac the unit sources form an array with the larger bits' units spread about its centre, each bit line reaches its switch gate over a short Metal4 bridge so that the long Metal3 run never hangs on a gate, vdd and vss are edge rails, and every pin is at the bottom edge.
 
 Each drawn cell has a configuration of its own (signoff/vga_stage.toml, signoff/trim_dac.toml) with DRC, LVS and one row on the cell alone, and every bench of signoff/belvar.toml simulates the extracted netlist. That netlist is Magic's flat extraction with capacitance, so mirror-image nodes carry equal capacitance, turned by scripts/pex.tcl into one instance with m for each drawn device (Magic gives every finger a device of its own, which made the trim bench about twice as slow), with each node's junction area and the kit's mismatch draw kept for each drawn device. The capacitor-only nodes of the rsil bodies are dropped, because the resistor model carries that capacitance, so no bench needs rshunt. signoff itself runs no antenna rules for kind analog, so `make antenna`, part of `make test`, runs the kit's antenna deck on every drawn cell and fails on any item.
 
