@@ -93,6 +93,7 @@ alter vres dc = 0
 * and the headroom over the whole range, since the squarers' gate bias moves with vset
 set lower_mv = 1000
 set tails_mv = 1000
+set quad_mv = 1000
 alter vset dc = 0.15
 op
 let replica_low_zero = v(vrp) - v(vrn)
@@ -113,6 +114,78 @@ foreach setpoint 0.15 0.25 0.3
   let lower_replica = min(lower_replica, min(v(xrep.tailr3) - v(xrep.d1r3) - @n.xrep.xm1r3.nsg13_lv_pmos[vdss], v(xrep.tailr3) - v(xrep.d2r3) - @n.xrep.xm2r3.nsg13_lv_pmos[vdss]))
   let tails = min(v(vdd) - v(xota.sa) - @n.xota.xmta.nsg13_lv_pmos[vdss], v(vdd) - v(xota.sb) - @n.xota.xmtb.nsg13_lv_pmos[vdss])
   echo "at vset $setpoint V, Vsd - Vdsat: signal lower pair $&lower V, replica lower pair $&lower_replica V, ota tails $&tails V"
+  * every biased device of the detector cells in mV, switches left out since they sit in triode by
+  * design; the ota here has no tone to balance, so the loop bench prints its devices where it regulates
+  let h_sq_8 = (@n.xsq.xm8.nsg13_lv_pmos[vds] - @n.xsq.xm8.nsg13_lv_pmos[vdss])*1e3
+  let h_sq_1 = (@n.xsq.xm1.nsg13_lv_pmos[vds] - @n.xsq.xm1.nsg13_lv_pmos[vdss])*1e3
+  let h_sq_2 = (@n.xsq.xm2.nsg13_lv_pmos[vds] - @n.xsq.xm2.nsg13_lv_pmos[vdss])*1e3
+  let h_sq_3 = (@n.xsq.xm3.nsg13_lv_pmos[vds] - @n.xsq.xm3.nsg13_lv_pmos[vdss])*1e3
+  let h_sq_4 = (@n.xsq.xm4.nsg13_lv_pmos[vds] - @n.xsq.xm4.nsg13_lv_pmos[vdss])*1e3
+  let h_sq_5 = (@n.xsq.xm5.nsg13_lv_pmos[vds] - @n.xsq.xm5.nsg13_lv_pmos[vdss])*1e3
+  let h_sq_6 = (@n.xsq.xm6.nsg13_lv_pmos[vds] - @n.xsq.xm6.nsg13_lv_pmos[vdss])*1e3
+  echo "at vset $setpoint V, Vsd - Vdsat of squarer in mV: M8 $&h_sq_8, M1 $&h_sq_1, M2 $&h_sq_2, M3 $&h_sq_3, M4 $&h_sq_4, M5 $&h_sq_5, M6 $&h_sq_6"
+  let h_rep_7 = (@n.xrep.xm7.nsg13_lv_pmos[vds] - @n.xrep.xm7.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_9 = (@n.xrep.xm9.nsg13_lv_pmos[vds] - @n.xrep.xm9.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_8r0 = (@n.xrep.xm8r0.nsg13_lv_pmos[vds] - @n.xrep.xm8r0.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_1r0 = (@n.xrep.xm1r0.nsg13_lv_pmos[vds] - @n.xrep.xm1r0.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_2r0 = (@n.xrep.xm2r0.nsg13_lv_pmos[vds] - @n.xrep.xm2r0.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_3r0 = (@n.xrep.xm3r0.nsg13_lv_pmos[vds] - @n.xrep.xm3r0.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_4r0 = (@n.xrep.xm4r0.nsg13_lv_pmos[vds] - @n.xrep.xm4r0.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_5r0 = (@n.xrep.xm5r0.nsg13_lv_pmos[vds] - @n.xrep.xm5r0.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_6r0 = (@n.xrep.xm6r0.nsg13_lv_pmos[vds] - @n.xrep.xm6r0.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_8r1 = (@n.xrep.xm8r1.nsg13_lv_pmos[vds] - @n.xrep.xm8r1.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_1r1 = (@n.xrep.xm1r1.nsg13_lv_pmos[vds] - @n.xrep.xm1r1.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_2r1 = (@n.xrep.xm2r1.nsg13_lv_pmos[vds] - @n.xrep.xm2r1.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_3r1 = (@n.xrep.xm3r1.nsg13_lv_pmos[vds] - @n.xrep.xm3r1.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_4r1 = (@n.xrep.xm4r1.nsg13_lv_pmos[vds] - @n.xrep.xm4r1.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_5r1 = (@n.xrep.xm5r1.nsg13_lv_pmos[vds] - @n.xrep.xm5r1.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_6r1 = (@n.xrep.xm6r1.nsg13_lv_pmos[vds] - @n.xrep.xm6r1.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_8r2 = (@n.xrep.xm8r2.nsg13_lv_pmos[vds] - @n.xrep.xm8r2.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_1r2 = (@n.xrep.xm1r2.nsg13_lv_pmos[vds] - @n.xrep.xm1r2.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_2r2 = (@n.xrep.xm2r2.nsg13_lv_pmos[vds] - @n.xrep.xm2r2.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_3r2 = (@n.xrep.xm3r2.nsg13_lv_pmos[vds] - @n.xrep.xm3r2.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_4r2 = (@n.xrep.xm4r2.nsg13_lv_pmos[vds] - @n.xrep.xm4r2.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_5r2 = (@n.xrep.xm5r2.nsg13_lv_pmos[vds] - @n.xrep.xm5r2.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_6r2 = (@n.xrep.xm6r2.nsg13_lv_pmos[vds] - @n.xrep.xm6r2.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_8r3 = (@n.xrep.xm8r3.nsg13_lv_pmos[vds] - @n.xrep.xm8r3.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_1r3 = (@n.xrep.xm1r3.nsg13_lv_pmos[vds] - @n.xrep.xm1r3.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_2r3 = (@n.xrep.xm2r3.nsg13_lv_pmos[vds] - @n.xrep.xm2r3.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_3r3 = (@n.xrep.xm3r3.nsg13_lv_pmos[vds] - @n.xrep.xm3r3.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_4r3 = (@n.xrep.xm4r3.nsg13_lv_pmos[vds] - @n.xrep.xm4r3.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_5r3 = (@n.xrep.xm5r3.nsg13_lv_pmos[vds] - @n.xrep.xm5r3.nsg13_lv_pmos[vdss])*1e3
+  let h_rep_6r3 = (@n.xrep.xm6r3.nsg13_lv_pmos[vds] - @n.xrep.xm6r3.nsg13_lv_pmos[vdss])*1e3
+  echo "at vset $setpoint V, Vsd - Vdsat of replica in mV: M7 $&h_rep_7, M9 $&h_rep_9, M8R0 $&h_rep_8r0, M1R0 $&h_rep_1r0, M2R0 $&h_rep_2r0, M3R0 $&h_rep_3r0, M4R0 $&h_rep_4r0, M5R0 $&h_rep_5r0, M6R0 $&h_rep_6r0, M8R1 $&h_rep_8r1, M1R1 $&h_rep_1r1, M2R1 $&h_rep_2r1, M3R1 $&h_rep_3r1, M4R1 $&h_rep_4r1, M5R1 $&h_rep_5r1, M6R1 $&h_rep_6r1, M8R2 $&h_rep_8r2, M1R2 $&h_rep_1r2, M2R2 $&h_rep_2r2, M3R2 $&h_rep_3r2, M4R2 $&h_rep_4r2, M5R2 $&h_rep_5r2, M6R2 $&h_rep_6r2, M8R3 $&h_rep_8r3, M1R3 $&h_rep_1r3, M2R3 $&h_rep_2r3, M3R3 $&h_rep_3r3, M4R3 $&h_rep_4r3, M5R3 $&h_rep_5r3, M6R3 $&h_rep_6r3"
+  let h_dl_u5 = (@n.xdl.xmu5.nsg13_lv_pmos[vds] - @n.xdl.xmu5.nsg13_lv_pmos[vdss])*1e3
+  let h_dl_u4 = (@n.xdl.xmu4.nsg13_lv_pmos[vds] - @n.xdl.xmu4.nsg13_lv_pmos[vdss])*1e3
+  let h_dl_u3 = (@n.xdl.xmu3.nsg13_lv_pmos[vds] - @n.xdl.xmu3.nsg13_lv_pmos[vdss])*1e3
+  let h_dl_u2 = (@n.xdl.xmu2.nsg13_lv_pmos[vds] - @n.xdl.xmu2.nsg13_lv_pmos[vdss])*1e3
+  let h_dl_u1 = (@n.xdl.xmu1.nsg13_lv_pmos[vds] - @n.xdl.xmu1.nsg13_lv_pmos[vdss])*1e3
+  let h_dl_u0 = (@n.xdl.xmu0.nsg13_lv_pmos[vds] - @n.xdl.xmu0.nsg13_lv_pmos[vdss])*1e3
+  let h_dl_uh = (@n.xdl.xmuh.nsg13_lv_pmos[vds] - @n.xdl.xmuh.nsg13_lv_pmos[vdss])*1e3
+  echo "at vset $setpoint V, Vsd - Vdsat of det_load in mV: MU5 $&h_dl_u5, MU4 $&h_dl_u4, MU3 $&h_dl_u3, MU2 $&h_dl_u2, MU1 $&h_dl_u1, MU0 $&h_dl_u0, MUH $&h_dl_uh"
+  let quads = h_sq_3
+  let quads = min(quads, h_sq_4)
+  let quads = min(quads, h_sq_5)
+  let quads = min(quads, h_sq_6)
+  let quads = min(quads, h_rep_3r0)
+  let quads = min(quads, h_rep_4r0)
+  let quads = min(quads, h_rep_5r0)
+  let quads = min(quads, h_rep_6r0)
+  let quads = min(quads, h_rep_3r1)
+  let quads = min(quads, h_rep_4r1)
+  let quads = min(quads, h_rep_5r1)
+  let quads = min(quads, h_rep_6r1)
+  let quads = min(quads, h_rep_3r2)
+  let quads = min(quads, h_rep_4r2)
+  let quads = min(quads, h_rep_5r2)
+  let quads = min(quads, h_rep_6r2)
+  let quads = min(quads, h_rep_3r3)
+  let quads = min(quads, h_rep_4r3)
+  let quads = min(quads, h_rep_5r3)
+  let quads = min(quads, h_rep_6r3)
+  if quads < $quad_mv
+    set quad_mv = $&quads
+  end
   let both = min(lower, lower_replica)*1e3
   if both < $lower_mv
     set lower_mv = $&both
@@ -130,6 +203,7 @@ let offset_pct = 100*$residual_mv/$balance_low
 echo "offset_pct = $&offset_pct"
 echo "lower_margin_mv = $lower_mv"
 echo "ota_tail_margin_mv = $tails_mv"
+echo "quad_margin_mv = $quad_mv"
 let search_code = $code
 set wr_singlescale
 set wr_vecnames

@@ -56,9 +56,24 @@ foreach vset $setpoints {
     }
 }
 
+# Vsd - Vdsat in mV of every biased device of the error ota, its switches left out, which each
+# operating point's run prints as one 'headroom' line in this order
+set ota_nmos {bd bl br dl nl dr no}
+set ota_devices [concat {pd ta tb tc a1 a2 b3 b4 pp po} $ota_nmos]
+set margins {}
+set values {}
+foreach device $ota_devices {
+    set model "@n.xota.xm$device.nsg13_lv_[expr {$device in $ota_nmos ? "n" : "p"}]mos"
+    lappend margins "let h_$device = ($model\[vds\] - $model\[vdss\])*1e3"
+    lappend values "\$&h_$device"
+}
+set ota_headroom "[join $margins \n]\necho headroom [join $values]"
+
 # small-signal pieces at each operating point, on one frequency grid
 set index 0
 set results {}
+set ota_margins {}
+set ota_gains {}
 foreach point $points {
     lassign $point vset input balance output gain vctl
     incr index
@@ -66,6 +81,8 @@ foreach point $points {
     blocks::run ota_$index [string cat [blocks::ota_circuit $vset $vctl $detector_cm] [subst -nocommands {
 .control
 alter vdiff dc = $balance
+op
+$ota_headroom
 ac dec 20 1k 1g
 let mag = abs(v(vctl))
 let phase = 180/pi*cph(v(vctl))
@@ -102,6 +119,13 @@ wrdata control_$index.dat mag phase
     set control [blocks::table control_$index.dat]
     set frequencies [measure::column $ota frequency]
     set ota_mag [measure::column $ota mag]
+
+    # the ota's pole, its output conductance on the loop capacitor, lies near 10 kHz, so its gain at
+    # the sweep's first point, 1 kHz, is its DC gain within a percent
+    if {[lindex $frequencies 0] > 1.001e3} {
+        error "ota_$index starts at [lindex $frequencies 0] Hz, not 1 kHz"
+    }
+    lappend ota_gains "vset $vset input $input" [lindex $ota_mag 0]
     set ota_phase [measure::column $ota phase]
     set control_mag [measure::column $control mag]
     set control_phase [measure::column $control phase]
@@ -116,10 +140,21 @@ wrdata control_$index.dat mag phase
         lappend phases [expr {$op + ($cp - [lindex $control_phase 0]) + $detector_phase}]
     }
     lassign [measure::phase_margin $frequencies $magnitudes $phases] margin crossover
-    puts [format "vset %.2f V, input %.0f mVpp: output %.1f mVpp, gain %.2f dB at vctl %.3f V, %.1f dB/V, %.2f mV/dB, crossover %.3f MHz, margin %.1f deg" \
+    puts [format "vset %.2f V, input %.0f mVpp: output %.1f mVpp, gain %.2f dB at vctl %.3f V, %.1f dB/V, %.2f mV/dB, crossover %.3f MHz, margin %.1f deg, ota gain %.0f" \
         $vset [expr {$input * 1e3}] [expr {$output * 1e3}] $gain $vctl $slope_gain [expr {$slope_detector * 1e3}] \
-        [expr {$crossover / 1e6}] $margin]
+        [expr {$crossover / 1e6}] $margin [lindex $ota_mag 0]]
     lappend results "vset $vset input $input" [list $margin $crossover]
+
+    set headroom [lindex [measure::tagged $work ota_$index headroom] 0]
+    if {[llength $headroom] != [llength $ota_devices]} {
+        error "ota_$index printed [llength $headroom] headroom values for [llength $ota_devices] devices"
+    }
+    set line {}
+    foreach device $ota_devices value $headroom {
+        lappend line "M$device [format %.1f $value]"
+        lappend ota_margins "vset $vset input $input M$device" $value
+    }
+    puts "vset $vset V, input [expr {$input * 1e3}] mVpp, ota Vsd - Vdsat in mV: [join $line {, }]"
 }
 
 # the replica makes the level proportional to vset
@@ -138,5 +173,11 @@ foreach {label value} $results {
 lassign [measure::worst_min $margins] worst margin
 puts "worst margin at $worst"
 puts [format "pm_deg = %.2f" $margin]
+lassign [measure::worst_min $ota_margins] worst_device ota_margin
+puts "least ota headroom at $worst_device"
+puts [format "ota_margin_mv = %.2f" $ota_margin]
+lassign [measure::worst_min $ota_gains] worst_gain ota_gain
+puts "least ota gain at $worst_gain"
+puts [format "ota_dc_gain = %.1f" $ota_gain]
 puts [format "crossover_mhz = %.4f" [expr {[tcl::mathfunc::max {*}$crossovers] / 1e6}]]
 puts [format "crossover_spread = %.3f" [expr {[tcl::mathfunc::max {*}$crossovers] / [tcl::mathfunc::min {*}$crossovers]}]]

@@ -48,10 +48,12 @@ vmark mark 0 pwl(0 0 {t_pre} 0 {t_pre+1n} 1 {t_wait_end} 1 {t_wait_end+1n} 0 {t_
 * ngspice cuts trtol from 7, its default, to 1 wherever there are XSPICE devices. This bench reads
 * settled levels, not a tone: trtol 7 with the 2 ns clock edges took a quarter less time and, over 12
 * samples at ss_cold, moved no code and no offset by more than 0.0002 mV, and with the clock stopped
-* after done as well, neither moved over 12 samples at tt and 12 at ss_cold. The system bench keeps
-* trtol 1 and its clock running: with either change its level at tt moved 1 to 2 percent, which is how
-* closely its envelope reads a 200 MHz tone off the time points
-set xtrtol=7
+* after done as well, neither moved over 12 samples at tt and 12 at ss_cold. At 7 one sample stopped
+* with a time step too small where the comparator resolved a nearly balanced stage trial, so it is 6,
+* which took the same time. The system bench keeps trtol 1 and its clock running: with either change
+* its level at tt moved 1 to 2 percent, which is how closely its envelope reads a 200 MHz tone off the
+* time points
+set xtrtol=6
 run
 let half = v(vddd)[0]/2
 meas tran t_done when v(done)=$&half rise=1

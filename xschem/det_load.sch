@@ -27,17 +27,17 @@ C {ipin.sym} -600 210 0 0 {name=p18 lab=bb3}
 C {ipin.sym} -600 240 0 0 {name=p19 lab=bb2}
 C {ipin.sym} -600 270 0 0 {name=p20 lab=bb1}
 C {ipin.sym} -600 300 0 0 {name=p21 lab=bb0}
-T {load 36 k with a 5 k tap for the trim, output common mode 0.30 V at 7.5 uA and half the trim current} -20 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=Rupa w=0.5e-6 l=1107.14e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {load 27 k with a 3.75 k tap for the trim, output common mode 0.22 V at 7.5 uA and half the trim current, low enough for the quad at fast transistors hot} -20 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=Rupa w=0.5e-6 l=830.36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=rp1}
-C {sg13g2_pr/rsil.sym} 100 0 0 0 {name=Rupb w=0.5e-6 l=1107.14e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 100 0 0 0 {name=Rupb w=0.5e-6 l=830.36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 1 {name=l3 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 100 30 0 1 {name=l4 sig_type=std_logic lab=tp}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=Rtp w=0.5e-6 l=357.14e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=Rtp w=0.5e-6 l=267.86e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l5 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 200 30 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cdp model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cdp model=cap_cmim w=6.66e-6 l=6.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l7 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 300 30 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=Rfpa w=0.5e-6 l=500.00e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -49,16 +49,16 @@ C {lab_pin.sym} 500 30 0 1 {name=l12 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cfp model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 30 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=Runa w=0.5e-6 l=1107.14e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=Runa w=0.5e-6 l=830.36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l15 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 330 0 1 {name=l16 sig_type=std_logic lab=rn1}
-C {sg13g2_pr/rsil.sym} 100 300 0 0 {name=Runb w=0.5e-6 l=1107.14e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 100 300 0 0 {name=Runb w=0.5e-6 l=830.36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 1 {name=l17 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 100 330 0 1 {name=l18 sig_type=std_logic lab=tn}
-C {sg13g2_pr/rsil.sym} 200 300 0 0 {name=Rtn w=0.5e-6 l=357.14e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 300 0 0 {name=Rtn w=0.5e-6 l=267.86e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 270 0 1 {name=l19 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 200 330 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=Cdn model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=Cdn model=cap_cmim w=6.66e-6 l=6.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 1 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 300 330 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 400 300 0 0 {name=Rfna w=0.5e-6 l=500.00e-6 model=rsil body=vss spiceprefix=X b=0 m=1}

@@ -234,19 +234,22 @@ C {lab_pin.sym} 5420 1170 0 1 {name=l161 sig_type=std_logic lab=d2r3}
 C {lab_pin.sym} 5380 1200 0 0 {name=l162 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 5420 1200 0 1 {name=l163 sig_type=std_logic lab=d2r3}
 C {lab_pin.sym} 5420 1230 0 1 {name=l164 sig_type=std_logic lab=vrp}
-T {loads a sixteenth of the signal's 36 k, output common mode 0.30 V like det_load's} -20 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=Rrp w=0.5e-6 l=160.71e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {loads a sixteenth of the signal's 27 k; the common 91 ohm lifts them by what the trim current adds in det_load, so both squarers sit at one output common mode} -20 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=Rrp w=0.5e-6 l=120.54e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1470 0 1 {name=l165 sig_type=std_logic lab=vrp}
-C {lab_pin.sym} 0 1530 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rsil.sym} 100 1500 0 0 {name=Rrn w=0.5e-6 l=160.71e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1530 0 1 {name=l166 sig_type=std_logic lab=rcm}
+C {sg13g2_pr/rsil.sym} 100 1500 0 0 {name=Rrn w=0.5e-6 l=120.54e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1470 0 1 {name=l167 sig_type=std_logic lab=vrn}
-C {lab_pin.sym} 100 1530 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 1530 0 1 {name=l168 sig_type=std_logic lab=rcm}
 C {sg13g2_pr/cap_cmim.sym} 200 1500 0 0 {name=Crp model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 1 {name=l169 sig_type=std_logic lab=vrp}
 C {lab_pin.sym} 200 1530 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=Crn model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 1 {name=l171 sig_type=std_logic lab=vrn}
 C {lab_pin.sym} 300 1530 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 400 1500 0 0 {name=Rcm w=4e-6 l=51.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1470 0 1 {name=l195 sig_type=std_logic lab=rcm}
+C {lab_pin.sym} 400 1530 0 1 {name=l196 sig_type=std_logic lab=vss}
 T {wire loads} -20 1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C10 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l173 sig_type=std_logic lab=pbias}
