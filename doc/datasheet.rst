@@ -10,7 +10,7 @@ detector with a replica squarer fed from vset, so the level is a ratio of
 resistors times vset over process, supply and temperature. Each time the
 block is enabled, two six-bit successive-approximation searches trim the
 first stage's offset and then the detector's, before the loop is released.
-The block draws 5.08 mW from 1.2 V at maximum gain.
+The block draws 5.04 mW from 1.2 V at maximum gain.
 
 .. code-block:: text
 
@@ -59,7 +59,8 @@ Gain control
   regulated vctl lies near mid (0.9 of the outputs' common mode) at every
   corner. The tail current, and so the gain, falls exponentially with vctl
   over most of the range, which keeps the loop's crossover within a factor of
-  5 over 20 to 100 mVpp and both set point ends at every corner (loop bench).
+  5.1 over 20 to 100 mVpp and both set point ends at every corner (loop
+  bench: 0.97 to 4.92 MHz at ff_cold, 0.38 to 1.71 MHz at ss_hot).
 
 Output common mode
   A replica of one stage side (a fourteenth of its tail and bleed into
@@ -80,19 +81,41 @@ Detector and set point
   from the outputs through 1.1 pF and 16.4 kohm to each of its two gate sets.
   Its lower pair takes gate bias 0.12 V above the quad's, which leaves the
   lower pair 50 mV or more over Vdsat at every corner. Its output currents
-  flow into det_load: rsil loads of 36 kohm with a 5 kohm tap, a 14 kohm
-  ripple filter, and the detector trim DAC at the taps. The replica cell
-  divides vset by rsil dividers into a DC differential input of 0.129 vset,
-  about two squarer bias levels, for a replica squarer of sixteen times the
-  signal squarer's widths and current with loads of a sixteenth, drawn as
-  four units of four times. It thus has the signal squarer's current density
-  and square law with about half its mismatch: the kit draws width and length
-  mismatch once a device, so only separate units average it. A sine of peak A gives the mean square of a DC input of
-  A/sqrt(2), so the loop settles where the output's peak is 1.55 times the
-  replica's input. The error OTA has two equal PMOS pairs on one mirror load:
-  vdp and vdn against vrp and vrn, both at the detector's output common mode.
-  It integrates onto a 12 pF loop capacitor at vctl through a transmission
-  gate that is open during calibration.
+  flow into det_load: rsil loads of 27 kohm with a 3.75 kohm tap, a 14 kohm
+  ripple filter, and the detector trim DAC at the taps. The loads are low
+  enough that the quads keep 106 mV or more over Vdsat at the four corners
+  (level bench, every sample); with fast transistors hot they still fall 45
+  to 50 mV short (Open items). The replica cell divides vset by rsil
+  dividers into a DC differential input of 0.129 vset, about two squarer bias
+  levels, for a replica squarer of sixteen times the signal squarer's widths
+  and current with loads of a sixteenth, drawn as four units of four times.
+  It thus has the signal squarer's current density and square law with about
+  half its mismatch: the kit draws width and length mismatch once a device,
+  so only separate units average it. The replica's loads share a 91 ohm
+  resistor to vss, which lifts them by as much as the trim DAC's current,
+  12 uA into the taps, lifts det_load's, so both squarers sit at one output
+  common mode at every corner and keep one square law. A sine of peak A
+  gives the mean square of a DC input of A/sqrt(2), so the loop settles where
+  the output's peak is 1.55 times the replica's input.
+
+Error OTA and loop capacitor
+  The error OTA is a symmetrical OTA with two equal PMOS pairs of 40 um by
+  1 um on 10 uA tails: vdp and vdn against vrp and vrn, both at the
+  detector's output common mode. The pairs drain into NMOS diodes, and a
+  bleed at each diode takes 8.75 uA of its side's 10 uA, so the mirrors to
+  the output, one of them through a PMOS mirror, run on 1.25 uA. The output's
+  conductance is that of two small mirrors, and the DC gain is 174 to 234 at
+  tt and 158 or more at the four corners over the loop's operating points
+  (loop bench, ota_dc_gain), so the level hardly follows vctl: the spread
+  over 20 to 100 mVpp is 0.14 dB or less at the four corners (system bench).
+  Every biased device keeps 64 mV or more over Vdsat at those points (loop
+  bench, ota_device_headroom). The OTA integrates onto a 5 pF loop capacitor
+  behind 3 kohm at vctl, through a transmission gate that is open during
+  calibration. The resistor's zero near 10 MHz holds the phase margin where
+  the crossover is highest (ff_cold), while the flat loop gain above it stays
+  under 0.5; the phase margin is 76.6 degrees or more (loop bench). The OTA
+  delivers 2.8 to 5.3 uA at most over the four corners (model bench), because
+  a diode whose side falls under its bleed current stops conducting.
 
 Offset calibration
   A differential current into the stage 1 source nodes acts at the input as
@@ -105,21 +128,21 @@ Offset calibration
 
 Detector calibration
   The detector's offset, signal squarer against replica with the error OTA
-  included, is about 14 mV sigma before trim. After the stage search, with
-  the input still shorted and the replica's input shorted, a second search
-  sets a 6-bit DAC of 0.19 uA units in det_load, which spans plus and minus
-  60 mV at the detector output in steps of 1.9 mV. The error OTA is the
-  comparator's preamplifier: the loop switch is open, the OTA's output is held
-  at mid, 0.9 of the outputs' common mode (2 kohm from each output, 10 pF),
-  for three clocks while the DAC and the detector settle, then integrates for
-  one clock, and the comparator reads it against mid. Mid is the middle of
-  the regulated vctl at every corner, which matters because the OTA's DC gain
-  is only about 20: its balance moves by the distance from the trim point
-  over 20. The search ends 0 to 1 step low, so one more unit
-  enters the positive tap once hold falls, which centres the residual. A
-  detector offset of d at the OTA's input moves the regulated level by
-  10 log10(1 - d/B) dB, where B is the detector's output at the balance
-  (about 31 mV at vset 0.25 V and 12 mV at 0.15 V).
+  included, is 9 to 13 mV sigma before trim (level bench codes, 12 samples
+  a corner). After the stage search, with the input still shorted and the
+  replica's input shorted, a second search sets a 6-bit DAC of 0.19 uA units
+  in det_load, which spans plus and minus 45 mV at the detector output in
+  steps of 1.43 mV, 3.4 sigma of that offset at ff_cold; a search that ends
+  at a code end sets overrange. The error OTA is the comparator's preamplifier: the loop
+  switch is open, the OTA's output is held at mid, 0.9 of the outputs' common
+  mode (2 kohm from each output, 10 pF), for three clocks while the DAC and
+  the detector settle, then integrates for one clock, and the comparator
+  reads it against mid. Mid is the middle of the regulated vctl at every
+  corner. The search ends 0 to 1 step low, so one more unit enters the
+  positive tap once hold falls, which centres the residual. A detector offset
+  of d at the OTA's input moves the regulated level by 10 log10(1 - d/B) dB,
+  where B is the detector's output at the balance (about 27 mV at vset 0.25 V
+  and 9.6 mV at 0.15 V, tt).
 
 Bias
   A constant-gm reference with an rsil resistor sets every current. Its PMOS
@@ -289,7 +312,7 @@ the loop is still released, and overrange says so.
 Performance
 -----------
 
-The figures below come from the CI run of revision cd58319 on a clean clone
+The figures below come from the CI run of revision b81d858 on a clean clone
 (``make test``, which runs ``signoff run`` on each configuration in signoff/),
 at the four corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with 12
@@ -302,7 +325,8 @@ that vga_stage and trim_dac are simulated from their extracted netlists
 (capacitance only) and every other cell from its schematic with estimated
 wire loads. The rows of gain and bandwidth with margin, output common mode,
 gain against supply and the common-mode loop's undershoot are the project's
-own, from its signal-path margin work. The verdict of that
+own, from its signal-path margin work, and so is the error OTA's headroom
+where the loop regulates. The verdict of that
 run is SIGNOFF PASS for signoff/belvar.toml, signoff/vga_stage.toml and
 signoff/trim_dac.toml, with every planted fault caught.
 
@@ -325,16 +349,16 @@ signoff/trim_dac.toml, with every planted fault caught.
      - extracted and schematic
    * - Bandwidth at maximum gain into the detector, extracted
      - at least 400
-     - 527.2 (ss_hot)
-     - 687.1
-     - 879.9 (ff_cold)
+     - 527.3 (ss_hot)
+     - 687.2
+     - 880 (ff_cold)
      - MHz
      - extracted and schematic
    * - Bandwidth at maximum gain, extracted (stretch)
      - at least 500 (stretch)
-     - 527.2 (ss_hot)
-     - 687.1
-     - 879.9 (ff_cold)
+     - 527.3 (ss_hot)
+     - 687.2
+     - 880 (ff_cold)
      - MHz
      - extracted and schematic
    * - Input-referred noise at 100 MHz, from .noise (stretch)
@@ -346,51 +370,51 @@ signoff/trim_dac.toml, with every planted fault caught.
      - extracted and schematic
    * - Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical
      - at most 1
-     - 0.6404 (tt)
-     - 0.6404
-     - 0.6404 (tt)
+     - 0.0236 (tt)
+     - 0.0236
+     - 0.0236 (tt)
      - dB
      - extracted and schematic
    * - Output amplitude spread, 20 to 100 mVpp differential at 200 MHz
      - at most 1
-     - 0.6603 (ss_hot)
-     - 0.6404
-     - 0.3605 (ss_cold)
+     - 0.1394 (ff_cold)
+     - 0.0236
+     - 0.0236 (tt)
      - dB
      - extracted and schematic
    * - Regulated output amplitude, differential (printed)
      - printed
-     - 100.3 (ss_hot)
-     - 97.08
-     - 96.86 (ss_cold)
+     - 97.67 (ff_cold)
+     - 93.64
+     - 93.64 (tt)
      - mVpp
      - extracted and schematic
    * - Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step
      - at most 2
-     - 0.3665 (ss_hot)
-     - 0.2214
-     - 0.1414 (ff_cold)
+     - 0.3015 (ss_hot)
+     - 0.1564
+     - 0.0964 (ff_cold)
      - us
      - extracted and schematic
    * - AGC loop phase margin, loop assembled from transistor block runs at the corner
      - at least 60
-     - 78.27 (ff_cold)
-     - 81.06
-     - 87.06 (ss_hot)
+     - 76.58 (ff_cold)
+     - 81.22
+     - 88.53 (ss_hot)
      - deg
      - extracted and schematic
    * - Input-referred offset after trim, magnitude
      - at most 3
-     - 0.229 (tt sample 10)
-     - 0.0926
-     - 0.0043 (ss_hot sample 11)
+     - 0.2778 (ff_cold sample 1)
+     - 0.0968
+     - 0.0022 (ss_hot sample 2)
      - mV
      - extracted and schematic
    * - Input-referred offset before trim, magnitude (printed)
      - printed
-     - 3.077 (ff_cold sample 9)
-     - 0.7699
-     - 0.0301 (tt sample 3)
+     - 3.052 (ff_cold sample 9)
+     - 0.7571
+     - 0.0303 (tt sample 3)
      - mV
      - extracted and schematic
    * - Comparator offset referred to its input, magnitude
@@ -403,21 +427,21 @@ signoff/trim_dac.toml, with every planted fault caught.
    * - Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm
      - at most -30
      - -30.86 (ss_cold sample 4)
-     - -43.55
+     - -43.58
      - -53.39 (ff_cold sample 2)
      - dB
      - extracted and schematic
    * - Power at maximum gain, typical
      - at most 8
-     - 5.033 (tt)
-     - 5.033
-     - 5.033 (tt)
+     - 5.042 (tt)
+     - 5.042
+     - 5.042 (tt)
      - mW
      - extracted and schematic
    * - Constant-gm reference within 2 percent of its final current after en rises
      - at most 1
-     - 0.09902 (ss_hot)
-     - 0.0727
+     - 0.099 (ss_hot)
+     - 0.0726
      - 0.056 (ff_cold)
      - us
      - extracted and schematic
@@ -472,9 +496,9 @@ signoff/trim_dac.toml, with every planted fault caught.
      - extracted and schematic
    * - Bandwidth from the passband at maximum gain, 20 MHz over the stretch, extracted stage and dac
      - at least 520
-     - 527.2 (ss_hot)
-     - 687.1
-     - 879.9 (ff_cold)
+     - 527.3 (ss_hot)
+     - 687.2
+     - 880 (ff_cold)
      - MHz
      - extracted and schematic
    * - Output common mode, least over the 20, 100 and 45 mVpp levels
@@ -486,10 +510,17 @@ signoff/trim_dac.toml, with every planted fault caught.
      - extracted and schematic
    * - Output common mode, greatest over the 20, 100 and 45 mVpp levels
      - at most 0.40
-     - 0.3785 (ss_hot)
-     - 0.3664
+     - 0.3786 (ss_hot)
+     - 0.3665
      - 0.3145 (ss_cold)
      - V
+     - extracted and schematic
+   * - Vsd over Vdsat of every biased device of the error ota, least over the loop's operating points at vset 0.15 and 0.3 V
+     - at least 50
+     - 63.96 (ss_hot)
+     - 73.04
+     - 75.85 (ff_cold)
+     - mV
      - extracted and schematic
    * - Chain gain change at 100 MHz and fixed vctl for 100 mV of vdd, worst over 0 to 14 dB of gain
      - at most 1
@@ -521,51 +552,51 @@ signoff/trim_dac.toml, with every planted fault caught.
      - extracted and schematic
    * - Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst
      - at most 0.5
-     - 0.1355 (ss_hot)
-     - 0.0842
-     - 0.0783 (ss_cold)
+     - 0.2295 (ss_hot)
+     - 0.1102
+     - 0.1102 (tt)
      - dB
      - model against extracted and schematic
    * - Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks
      - 89.13 to 112.2
-     - 92.4 (ss_cold sample 10)
-     - 100.3
-     - 100.7 (tt sample 5)
+     - 94.28 (ff_cold sample 1)
+     - 99.04
+     - 100.6 (ss_hot sample 11)
      - mVpp
      - schematic
    * - Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V
      - at most 6.67
-     - 4.521 (ss_hot, sigma of 12 samples)
-     - 4.37
-     - 3.291 (ss_cold, sigma of 12 samples)
+     - 5.115 (ff_cold, sigma of 12 samples)
+     - 3.123
+     - 2.441 (ss_cold, sigma of 12 samples)
      - percent
      - schematic
    * - Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V
      - at least 50
-     - 57.1 (ss_hot)
-     - 75.46
-     - 93.47 (ff_cold)
+     - 59.16 (ss_hot)
+     - 77.5
+     - 95.61 (ff_cold)
      - mV
      - schematic
    * - Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V
      - at least 50
-     - 231.6 (ss_hot)
-     - 368.1
-     - 506.1 (ff_cold)
+     - 304.5 (ss_hot)
+     - 438.2
+     - 575 (ff_cold)
      - mV
      - schematic
    * - Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp
      - 89.13 to 112.2
-     - 96.86 (ss_cold)
-     - 97.08
-     - 100.3 (ss_hot)
+     - 93.64 (tt)
+     - 93.64
+     - 97.67 (ff_cold)
      - mVpp
      - extracted and schematic
    * - Level at vset 0.30 V against 0.15 V, departure from proportional
      - -0.5 to 0.5
-     - 0.2829 (ss_hot)
-     - 0.2571
-     - 0.1703 (ss_cold)
+     - 0.2639 (ss_cold)
+     - 0.2024
+     - 0.1994 (ff_cold)
      - dB
      - extracted and schematic
 
@@ -600,8 +631,10 @@ extracted netlists.
 The crossed corners are a configuration of their own,
 signoff/belvar_crossed.toml, with ss transistors and bcs passives and ff
 transistors and wcs passives each at -20 and 85 C, sf at -20 C and fs at
-85 C, all at 1.08 V, and no mismatch samples. Its verdict in the same run is
-SIGNOFF OPEN: the level at ff_hot_slowrc is in signoff/pending.
+85 C, all at 1.08 V, and ff transistors with bcs passives at 85 C at both
+1.08 V (ff_hot_low) and 1.32 V (ff_hot_high), with no mismatch samples. The
+whole circuit's spread runs at those last two, where the loop's balance is
+smallest. Its verdict in the same run is SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -622,18 +655,43 @@ SIGNOFF OPEN: the level at ff_hot_slowrc is in signoff/pending.
      - extracted and schematic
    * - Bandwidth from the passband at maximum gain, extracted stage and dac
      - at least 520
-     - 533.2 (ff_hot_slowrc)
+     - 533.3 (ff_hot_slowrc)
      - -
-     - 857.4 (ss_cold_fastrc)
+     - 857.5 (ss_cold_fastrc)
      - MHz
      - extracted and schematic
    * - Regulated level at vset 0.25 V after the detector trim, detector and loop blocks
      - 89.13 to 112.2
-     - 123.6 (ff_hot_slowrc)
+     - 98.47 (ff_cold_slowrc)
      - -
-     - 100.6 (ss_hot_fastrc)
+     - 100.1 (ss_hot_fastrc)
      - mVpp
      - schematic
+   * - Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz
+     - at most 1
+     - 0.0504 (ff_hot_low)
+     - -
+     - 0.0309 (ff_hot_high)
+     - dB
+     - extracted and schematic
+
+At ff transistors with bcs passives and 85 C the whole circuit regulates at
+94.1 mVpp at 1.08 V and 92.0 mVpp at 1.32 V, and settles after the 20 to
+100 mVpp step within 0.28 and 0.21 us (system bench, same run).
+
+``make crossed-belvar`` runs every block bench and the whole circuit, with
+no mismatch, at those eight and at ss transistors with wcs passives, -20 C,
+1.32 V and tt at 85 C, 1.08 V (runs/crossed_belvar.md, extracted stage and
+dac, other cells schematic). Gain, bandwidth, phase margin (80.4 degrees or
+more), settling (0.39 us or less), supply rejection and offset hold at all
+ten. The whole circuit's spread is 0.12 dB or less, except 0.97 dB at ss
+transistors with bcs passives, 85 C, where the 100 mVpp level needs vctl
+near 0.5 V and the loop has not quite settled when it is read. The output
+common mode reaches 0.44 V at ff_hot_high, over the project's 0.40 V; the
+error OTA's input pairs keep only 44.8 mV over Vdsat at sf_cold; and the
+level at vset 0.30 V against 0.15 V departs up to 0.66 dB from proportional
+with ff transistors hot. These rows are judged at the four corners only, and
+the misses stand in signoff/pending.
 
 Level on every part
 -------------------
@@ -696,7 +754,10 @@ different part in each bench, and the two compare as distributions:
 The whole circuit's nominal level lies 0.08 to 0.16 dB under the level
 bench's, and its samples' mean 0.15 to 0.25 dB under; the cause of that
 offset was not isolated. The spreads agree within what 12 parts can tell
-apart, and all 48 levels lie within 1 dB of 100 mVpp.
+apart, and all 48 levels lie within 1 dB of 100 mVpp. In the CI run of b81d858 the whole
+circuit's nominal level lies 0.2 to 0.5 dB under the level bench's (93.6
+against 98.3 mVpp at tt), because its detector search ends one or two steps
+higher than the level bench's (Design failures, Level accuracy).
 
 Figures
 -------
@@ -705,7 +766,7 @@ Figures
 
    Signal path at maximum gain, loaded by the detector and 50 fF a side, with
    the input common mode 30 mV below vcm, at the four corners. ac bench of the
-   CI run of revision cd58319, extracted and schematic.
+   CI run of revision b81d858, extracted and schematic.
 
 .. figure:: model_gain_tt.png
 
@@ -725,19 +786,19 @@ Figures
    Whole circuit with the calibration logic at tt: calibration with the input
    quiet until done at 2.29 us, then 200 MHz at 20, 100 and 45 mVpp. The
    upper trace is outp - outn and the lower one vctl. system bench of the CI
-   run of revision cd58319, extracted and schematic.
+   run of revision b81d858, extracted and schematic.
 
 .. figure:: offset_trim.png
 
    Input-referred offset magnitude before and after calibration over the 12
    mismatch samples at each corner. trim bench of the CI run of revision
-   cd58319, extracted and schematic.
+   b81d858, extracted and schematic.
 
 .. figure:: level_trim.png
 
    Regulated level at vset 0.25 V after the detector trim over the 12
    mismatch samples at each corner, with the window of 1 dB about 100 mVpp.
-   level bench of the CI run of revision cd58319, schematic.
+   level bench of the CI run of revision b81d858, schematic.
 
 .. figure:: vga_stage_layout.png
 
@@ -803,11 +864,12 @@ runs with vga_stage and trim_dac extracted and the other cells schematic.
 
 The replica's input is 0.1289 vset at every corner. The capacitance at vctl
 is the one that the OTA's gm and the magnitude of its gain at 100 kHz imply.
-The model's OTA has no output conductance, so that figure takes in the OTA's
-own, about 6 uS at tt by the same numbers, beside the 12 pF loop capacitor,
-and it reads 15 to 17 pF: the model's loop crosses over 20 to 30 percent
-lower than one on 12 pF with the same gm would. The full cards and the bench's printed figures
-are in runs/model_sweep.md.
+The model's OTA has no output conductance, but the OTA's own, about 0.4 uS,
+is small beside the capacitor's 3 uS at 100 kHz, so that figure reads the
+5 pF loop capacitor with its wiring, 4.9 to 5.8 pF. The model leaves out the
+3 kohm in series with the capacitor, whose zero near 10 MHz matters to the
+phase margin, which the loop bench judges, and not to the regulated level.
+The full cards and the bench's printed figures are in runs/model_sweep.md.
 
 .. list-table::
    :header-rows: 1
@@ -826,47 +888,47 @@ are in runs/model_sweep.md.
    * - tt
      - 0.233, 17.16
      - 0.232, 17.21
-     - 28.80
-     - 31.67
-     - 98.6
-     - 6.47
-     - 15.2
+     - 23.78
+     - 25.87
+     - 73.1
+     - 3.83
+     - 5.33
      - 64.6
      - 0.133
-     - 0.084
+     - 0.110
    * - ss_hot
      - 0.234, 17.32
      - 0.234, 17.36
-     - 28.68
-     - 31.14
-     - 69.9
-     - 5.28
-     - 15.0
+     - 23.61
+     - 25.56
+     - 50.7
+     - 2.83
+     - 5.80
      - 54.1
-     - 0.176
-     - 0.136
+     - 0.177
+     - 0.230
    * - ss_cold
      - 0.235, 17.33
      - 0.235, 17.38
-     - 35.94
-     - 38.96
-     - 91.0
-     - 4.55
-     - 16.0
+     - 28.90
+     - 31.26
+     - 68.6
+     - 2.90
+     - 5.83
      - 51.1
      - 0.175
-     - 0.078
+     - 0.207
    * - ff_cold
      - 0.228, 17.11
      - 0.227, 17.15
-     - 27.42
-     - 30.69
-     - 140.0
-     - 8.52
-     - 16.8
+     - 22.87
+     - 25.05
+     - 103.2
+     - 5.25
+     - 4.86
      - 79.8
      - 0.176
-     - 0.092
+     - 0.221
 
 Open items
 ----------
@@ -874,12 +936,17 @@ Open items
 These items of signoff/pending are not met or not covered by a row. Each is
 printed in every CI run.
 
-- At ff transistors with wcs resistors and capacitors, 85 C and 1.08 V, the
-  level bench regulates at 123.6 mVpp, 1.84 dB above 100 mVpp
-  (signoff/belvar_crossed.toml, row crossed_level, detector and loop blocks).
-  The replica's balance at vset 0.15 V is 5.6 mV there against 10.5 to 13 mV
-  at the other crossed corners, so the signal squarer and the replica part
-  at that corner. The detector is not mended.
+- At ff transistors, 85 C, with either passives and at either supply end,
+  the squarers' quads, signal and replica alike, sit 45 to 50 mV under their
+  Vdsat (level bench, quad_margin_mv, signoff/belvar_crossed.toml). Both
+  squarers sit at one output common mode, so the level holds (98.7 to
+  99.4 mVpp there), but the level at vset 0.30 V against 0.15 V departs 0.60
+  to 0.66 dB from proportional at those corners (loop bench), where the
+  project's 0.5 dB row is judged at the four corners only.
+- At the crossings of ``make crossed-belvar`` the output common mode reaches
+  0.44 V (ff_hot_high) against the project's 0.40 V, and the error OTA's
+  input pairs keep 44.8 mV over Vdsat (sf_cold) against its 50 mV; both rows
+  are judged at the four corners only.
 - In gain_ctrl the tail diode's series pair replica has its Vsd under Vdsat
   over the regulated gains at the top of the supply (-112 mV at tt, supply
   bench ctl_margin_mv). A follower that lifts the diode by one Vsg cleared it
@@ -891,9 +958,11 @@ printed in every CI run.
 
 The corners of the specification are the four above. The crossed corners
 (ss transistors with bcs passives and ff with wcs, each at -20 and 85 C, sf
-cold and fs hot, all at 1.08 V) are a configuration of the project's own,
-signoff/belvar_crossed.toml, whose gain, bandwidth and level rows CI runs;
-the whole circuit there is the recorded ``make crossed-belvar``. Only vga_stage and trim_dac are drawn; every
+cold and fs hot, all at 1.08 V, and ff with bcs at 85 C at 1.08 and 1.32 V)
+are a configuration of the project's own, signoff/belvar_crossed.toml, whose
+gain, bandwidth and level rows CI runs at all eight and whose spread row it
+runs at the last two; the whole circuit at every crossing is the recorded
+``make crossed-belvar``. Only vga_stage and trim_dac are drawn; every
 other cell is a schematic with estimated wire loads. The benches simulate the
 extraction with capacitance only; the stage's wiring resistance is measured
 by ``make stage-rc`` (0.13 dB and 5 percent of bandwidth a stage at tt). The noise row comes from .noise of the signal path at

@@ -474,6 +474,10 @@ in signoff/pending, not mended:
        operating points there, nor at ff with fast passives (166 mVpp).
      - ``make crossed-belvar``, system and loop benches; pending row
        crossed-agc.
+   * - ff transistors with bcs passives at 85 C, 1.08 and 1.32 V: spread 1.78 and 1.65 dB.
+     - serious
+     - OTA DC gain of 18 against a 17 mV replica balance; mended with a symmetrical OTA.
+     - crossed_spread of signoff/belvar_crossed.toml.
 
 Every other bench held at every crossing: the stage alone kept 9.36 dB or
 more, the dac's worst DNL was 0.007 LSB, the source offset share stayed at

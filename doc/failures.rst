@@ -307,13 +307,61 @@ Regulated level hot
   205 mVpp and the spread was 2.25 dB (system bench, ``make
   crossed-belvar``), because the detector's conversion gain falls hot and
   maximum gain cannot reach that level at 20 mVpp. With the replica set point
-  the level there is 118.8 mVpp, 1.5 dB high, with a spread of 1.38 dB, and
-  116.6 mVpp with 1.78 dB at ff transistors with bcs passives, 85 C and
-  1.08 V (``make crossed-belvar``, runs/crossed_belvar.md). The level bench
-  finds the replica's balance at vset 0.15 V at 5.6 mV there against 10.5 to
-  13 mV at the other crossed corners, so the signal squarer and the replica
-  part at fast transistors hot. Not mended; row crossed_level of
-  signoff/belvar_crossed.toml stands in signoff/pending.
+  the level there was 118.8 mVpp, 1.5 dB high, and the level bench gave
+  123.6 mVpp, with the replica's balance at vset 0.15 V at 5.6 mV against
+  10.5 to 13 mV at the other crossed corners. The squarers' quads were out of
+  saturation there, the signal squarer's deeper, because the detector trim's
+  current lifted det_load's taps and so the signal squarer's outputs 30 mV
+  above the replica's. det_load's loads went from 36 to 27 kohm, and the
+  replica's loads share a 91 ohm resistor to vss that lifts them by as much as
+  the trim current lifts det_load, so both squarers sit at one output common
+  mode and part no more: the level bench gives 98.5 to 100.1 mVpp at every
+  crossed corner (CI run of b81d858). The quads are still 45 to 50 mV short
+  of saturation at ff transistors, 85 C (signoff/pending).
+
+Level climbing with the input at fast transistors hot
+  At ff transistors with bcs passives, 85 C, the whole circuit's spread was
+  1.78 dB at 1.08 V and 1.65 dB at 1.32 V, and 0.89 dB at tt, 85 C, 1.08 V
+  (system bench). The error OTA's DC gain was about 18: its output sat on the
+  drains of two pair devices and an NMOS mirror, whose output conductance
+  stays near 0.2 per volt of its current at any length from 1 to 16 um in
+  this kit (development block runs), so its balance moved about 6 mV over the
+  vctl that 20 to 100 mVpp use, against a replica balance of 16.6 mV there. A
+  cascoded mirror needs about 0.25 V at the output, more than vctl has at the
+  bottom of its range. The OTA became symmetrical: the pairs drain into NMOS
+  diodes, bleeds take 8.75 of each side's 10 uA, and mirrors carry the rest to
+  the output, whose conductance falls with its current. Its DC gain is 170 to
+  230 at tt (loop bench, ota_dc_gain), and the spread is 0.05 dB at 1.08 V and
+  0.03 dB at 1.32 V (signoff/belvar_crossed.toml, CI run of b81d858).
+
+Acquisition with an OTA of high gain
+  With the symmetrical OTA alone, the loop had not settled when the system
+  bench read its levels at the hot corners: at ff transistors with bcs
+  passives, 85 C, 1.32 V, vctl ramped at 0.15 V/us from the clamp and the
+  output still read 157 mVpp at 20 mVpp in, a spread of 3.7 dB (system bench
+  on development copies of the netlists). The old OTA's low gain had parked
+  vctl near 0.1 V before the tone and made the loop leaky, and the small
+  detector balance hot gave the loop little gain. The detector loads above
+  raised the replica's balance at vset 0.25 V at that corner from 16.6 to
+  18.9 mV and lowered it at tt from 33 to 27 mV. The loop capacitor went from
+  12 pF to 5 pF behind 3 kohm, whose zero near 10 MHz keeps the phase margin
+  at 76.6 degrees or more where the crossover is highest (loop bench,
+  ff_cold); at 8 pF with no zero the spread at ss_hot was still 0.94 dB
+  (system bench, development copy).
+
+Detector trim step against a smaller balance
+  Lower loads lower the balance at vset 0.15 V to about 9.6 mV at tt, and with
+  the trim step left at 1.9 mV the detector offset row read 6.34 percent of
+  its 6.67 (level bench, 12 samples at tt). The taps went to 3.75 kohm with
+  the rest of the load, so the step is 1.43 mV and the range plus and minus
+  45 mV, and the row reads 5.11 percent at worst (ff_cold).
+
+Trim sample stopped at a comparator decision
+  One trim run (ss_cold, sample 11) stopped with a time step too small at
+  1.67 us, where the comparator resolved the last stage trial from nearly
+  equal inputs, at trtol 7. At trtol 6 it ran through, and another sample took
+  60 s against 59 s at 7 (development reruns of the same decks), so the bench
+  runs at trtol 6; all 48 samples ran (trim bench at the four corners).
 
 Solver stall in one trim sample
   One trim run (ss_hot, sample 9) stopped with a time step too small at 5 ns,
@@ -399,7 +447,23 @@ Where the trim holds
   swung by 0.3 V and upset the detector (trim bench, tt, with the detector
   outputs probed). The reference is now mid, 0.9 of the outputs' common mode
   through 2 kohm from each output with 10 pF, switched in for the whole
-  calibration.
+  calibration. The OTA's gain is now about 200 (Level climbing with the input
+  at fast transistors hot), so where the trim holds matters far less.
+
+Whole circuit under the level bench
+  The whole circuit regulates 0.2 to 0.5 dB under the level bench's nominal
+  level (93.6 against 98.3 mVpp at tt, 97.7 against 99.3 at ff_cold, CI run
+  of b81d858), and the gap is the detector search: in the whole circuit it
+  ends on code 32 at tt, ss_hot and ss_cold and 30 at ff_cold, where the
+  level bench's search, on operating points, ends on 30, 30, 30 and 29. Two
+  steps of 1.43 mV against a balance of 27 mV are 0.49 dB. Its first trial
+  keeps the top bit: after the stage search the OTA's output is reset from
+  0.8 V and then stays flat, where the later trials rise (system bench
+  variant at tt with the OTA's output and mid probed, before and after the
+  OTA was made symmetrical). At an earlier revision the gap was 0.08 to
+  0.16 dB with a similar difference of codes (runs/level_system.md); what made
+  up for it then was not isolated. Not mended; the whole circuit's level row
+  holds (93.6 mVpp least).
 
 Reset charge into outn
   Resetting the OTA's output to outn alone dumped the comparator's input

@@ -23,25 +23,25 @@ belvar is the baseband variable-gain amplifier, with automatic gain control, for
 
 ## Results
 
-The table is spec/table.md of the CI run of revision cd58319 on a clean clone (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator, supply and level rows). vga_stage and trim_dac are drawn, and every analog bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The level bench runs the squarers, det_load and the error OTA from their schematics, the model rows compare the Verilog-A model with the transistor netlists, the logic rows are RTL in Icarus, and the flow rows are the routed sar_cal. The rows after the flow's are the project's own: the gain and bandwidth with margin, the output common mode, the gain against supply at a fixed vctl, the common-mode loop's damping, and the rows of the earlier work on offset and level. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml, and the drawn cells' own configurations end SIGNOFF PASS too: stage gain at 100 MHz at least 10.0 dB (limit 9 dB, ff_cold) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner). The crossed corners, signoff/belvar_crossed.toml, end SIGNOFF OPEN: gain at least 19.34 dB and bandwidth at least 533 MHz at all six, but the level at ff transistors with wcs passives, 85 C, is 123.6 mVpp, which stands in signoff/pending with the other open items that the datasheet describes.
+The table is spec/table.md of the CI run of revision b81d858 on a clean clone (`make test`, which runs `signoff run signoff/belvar.toml` at tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples on the offset, comparator, supply and level rows). vga_stage and trim_dac are drawn, and every analog bench simulates their extracted netlists (capacitance only); the other cells are schematics with estimated wire loads. signoff calls such a mixed run "on the schematic", so the gain and bandwidth rows, which the specification states after extraction, carry the extracted signal path in every figure. The level bench runs the squarers, det_load and the error OTA from their schematics, the model rows compare the Verilog-A model with the transistor netlists, the logic rows are RTL in Icarus, and the flow rows are the routed sar_cal. The rows after the flow's are the project's own: the gain and bandwidth with margin, the output common mode, the error OTA's headroom where the loop regulates, the gain against supply at a fixed vctl, the common-mode loop's damping, and the rows of the earlier work on offset and level. The verdict of that run is SIGNOFF PASS for signoff/belvar.toml, and the drawn cells' own configurations end SIGNOFF PASS too: stage gain at 100 MHz at least 10.0 dB (limit 9 dB, ff_cold) and the dac's worst DNL 0.058 LSB (limit 0.5 LSB, 12 samples a corner). The crossed corners, signoff/belvar_crossed.toml, end SIGNOFF PASS: gain at least 19.34 dB, bandwidth at least 533 MHz and the level bench's level 98.5 to 100.1 mVpp at all eight. At ff transistors with bcs passives and 85 C, the whole circuit's output spread is 0.05 dB at 1.08 V and 0.03 dB at 1.32 V (row crossed_spread there), inside the specification's 1 dB. The open items that the datasheet describes stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Maximum gain at 100 MHz, extracted | at least 18 | 19.692 | dB | ff_cold | 19.692 | 20.468 | met on the schematic |
-| Bandwidth at maximum gain into the detector, extracted | at least 400 | 527.22 | MHz | ss_hot | 527.22 | 879.88 | met on the schematic |
-| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 527.22 | MHz | ss_hot | 527.22 | 879.88 | met on the schematic (stretch) |
+| Bandwidth at maximum gain into the detector, extracted | at least 400 | 527.26 | MHz | ss_hot | 527.26 | 879.99 | met on the schematic |
+| Bandwidth at maximum gain, extracted (stretch) | at least 500 | 527.26 | MHz | ss_hot | 527.26 | 879.99 | met on the schematic (stretch) |
 | Input-referred noise at 100 MHz, from .noise (stretch) | at most 5 | 3.2958 | nV/rtHz | ss_hot | 2.1487 | 3.2958 | met on the schematic (stretch) |
-| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.6404 | dB | tt | 0.6404 | 0.6404 | met on the schematic |
-| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.6603 | dB | ss_hot | 0.3605 | 0.6603 | met on the schematic |
-| Regulated output amplitude, differential (printed) | no limit | 97.084 | mVpp | tt | 96.858 | 100.25 | measured on the schematic (stretch) |
-| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.3665 | us | ss_hot | 0.1414 | 0.3665 | met on the schematic |
-| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 78.27 | deg | ff_cold | 78.27 | 87.06 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 3 | 0.229 | mV | tt sample 10 | 0.0043 | 0.229 | met on the schematic |
-| Input-referred offset before trim, magnitude (printed) | no limit | 0.4529 | mV | tt sample 1 | 0.0301 | 3.0773 | measured on the schematic (stretch) |
+| Whole circuit after calibration: output spread, 20 to 100 mVpp at 200 MHz, typical | at most 1 | 0.0236 | dB | tt | 0.0236 | 0.0236 | met on the schematic |
+| Output amplitude spread, 20 to 100 mVpp differential at 200 MHz | at most 1 | 0.1394 | dB | ff_cold | 0.0236 | 0.1394 | met on the schematic |
+| Regulated output amplitude, differential (printed) | no limit | 93.636 | mVpp | tt | 93.636 | 97.673 | measured on the schematic (stretch) |
+| Settling to within 1 dB of final amplitude after a 20 to 100 mVpp step | at most 2 | 0.3015 | us | ss_hot | 0.0964 | 0.3015 | met on the schematic |
+| AGC loop phase margin, loop assembled from transistor block runs at the corner | at least 60 | 76.58 | deg | ff_cold | 76.58 | 88.53 | met on the schematic |
+| Input-referred offset after trim, magnitude | at most 3 | 0.2778 | mV | ff_cold sample 1 | 0.0022 | 0.2778 | met on the schematic |
+| Input-referred offset before trim, magnitude (printed) | no limit | 0.442 | mV | tt sample 1 | 0.0303 | 3.0523 | measured on the schematic (stretch) |
 | Comparator offset referred to its input, magnitude | at most 1.5 | 1.0667 | mV | ff_cold sample 7 | 0 | 1.0667 | met on the schematic |
-| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -30.86 | dB | ss_cold sample 4 | -53.387 | -30.86 | met on the schematic |
-| Power at maximum gain, typical | at most 8 | 5.0329 | mW | tt | 5.0329 | 5.0329 | met on the schematic |
-| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.099022 | us | ss_hot | 0.056 | 0.099022 | met on the schematic |
+| Supply to differential output gain, DC to 50 MHz, maximum gain, supply through 1 ohm | at most -30 | -30.857 | dB | ss_cold sample 4 | -53.39 | -30.857 | met on the schematic |
+| Power at maximum gain, typical | at most 8 | 5.0419 | mW | tt | 5.0419 | 5.0419 | met on the schematic |
+| Constant-gm reference within 2 percent of its final current after en rises | at most 1 | 0.098998 | us | ss_hot | 0.056 | 0.098998 | met on the schematic |
 | Model gain against the transistors at 100 MHz, worst over the control range | at most 1 | 0.1765 | dB | ss_hot | 0.1329 | 0.1765 | met on the schematic |
 | Self-checking bench failures of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -49,20 +49,21 @@ The table is spec/table.md of the CI run of revision cd58319 on a clean clone (`
 | Worst setup or hold slack, slow corner, 5 percent derate | at least 0 | 0.3428 | ns | tt | 0.3428 | 0.3428 | met |
 | Worst setup or hold slack, fast corner, 5 percent derate | at least 0 | 0.1126 | ns | tt | 0.1126 | 0.1126 | met |
 | Maximum gain at 100 MHz with 1 dB over the specification, extracted stage and dac | at least 19 | 19.692 | dB | ff_cold | 19.692 | 20.468 | met on the schematic |
-| Bandwidth from the passband at maximum gain, 20 MHz over the stretch, extracted stage and dac | at least 520 | 527.22 | MHz | ss_hot | 527.22 | 879.88 | met on the schematic |
+| Bandwidth from the passband at maximum gain, 20 MHz over the stretch, extracted stage and dac | at least 520 | 527.26 | MHz | ss_hot | 527.26 | 879.99 | met on the schematic |
 | Output common mode, least over the 20, 100 and 45 mVpp levels | at least 0.28 | 0.314 | V | ss_cold | 0.314 | 0.3779 | met on the schematic |
-| Output common mode, greatest over the 20, 100 and 45 mVpp levels | at most 0.4 | 0.3785 | V | ss_hot | 0.3145 | 0.3785 | met on the schematic |
-| Chain gain change at 100 MHz and fixed vctl for 100 mV of vdd, worst over 0 to 14 dB of gain | at most 1 | 0.92497 | dB | tt | 0.34207 | 0.92497 | met on the schematic |
+| Output common mode, greatest over the 20, 100 and 45 mVpp levels | at most 0.4 | 0.3786 | V | ss_hot | 0.3145 | 0.3786 | met on the schematic |
+| Vsd over Vdsat of every biased device of the error ota, least over the loop's operating points at vset 0.15 and 0.3 V | at least 50 | 63.96 | mV | ss_hot | 63.96 | 75.85 | met on the schematic |
+| Chain gain change at 100 MHz and fixed vctl for 100 mV of vdd, worst over 0 to 14 dB of gain | at most 1 | 0.92498 | dB | tt | 0.34207 | 0.92498 | met on the schematic |
 | Output common-mode loop: undershoot after a 2 uA step into the replica node, share of the step, at maximum gain and vctl 0.32 V | at most 10 | 5.8614 | percent | ff_cold | 0.62858 | 5.8614 | met on the schematic |
 | Input-referred offset at the trimmed code, the larger of maximum gain and the 100 mVpp point | at most 3 | 2.0933 | mV | ss_hot sample 10 | 0.10298 | 2.0933 | met on the schematic |
 | Share of a source offset trimmed away by calibration, plus and minus 3 mV at the source | at most 10 | 7.8858 | percent | ss_hot | 2.2975 | 7.8858 | met on the schematic |
-| Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst | at most 0.5 | 0.1355 | dB | ss_hot | 0.0783 | 0.1355 | met on the schematic |
-| Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks | at least 89.13, at most 112.2 | 92.397 | mVpp | ss_cold sample 10 | 92.397 | 103.61 | met on the schematic |
-| Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V | at most 6.67 | 4.521 | percent | ss_hot, sigma of 12 samples | 3.2914 | 4.521 | met on the schematic |
-| Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V | at least 50 | 57.098 | mV | ss_hot | 57.098 | 93.466 | met on the schematic |
-| Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V | at least 50 | 231.57 | mV | ss_hot | 231.57 | 506.12 | met on the schematic |
-| Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp | at least 89.13, at most 112.2 | 96.858 | mVpp | ss_cold | 96.858 | 100.25 | met on the schematic |
-| Level at vset 0.30 V against 0.15 V, departure from proportional | at least -0.5, at most 0.5 | 0.2829 | dB | ss_hot | 0.1703 | 0.2829 | met on the schematic |
+| Model's regulated level against the transistors at 20, 45 and 100 mVpp, 200 MHz, worst | at most 0.5 | 0.2295 | dB | ss_hot | 0.1102 | 0.2295 | met on the schematic |
+| Regulated level at vset 0.25 V after the detector trim, within 1 dB of 100 mVpp, detector and loop blocks | at least 89.13, at most 112.2 | 94.285 | mVpp | ff_cold sample 1 | 94.285 | 106.25 | met on the schematic |
+| Detector offset after trim, signal against replica, sigma as a share of the balance at vset 0.15 V | at most 6.67 | 5.1148 | percent | ff_cold, sigma of 12 samples | 2.4415 | 5.1148 | met on the schematic |
+| Vsd over Vdsat of the squarers' lower pairs, signal and replica, least over vset 0.15 to 0.3 V | at least 50 | 59.161 | mV | ss_hot | 59.161 | 95.612 | met on the schematic |
+| Vsd over Vdsat of the error ota's tails, least over vset 0.15 to 0.3 V | at least 50 | 304.51 | mV | ss_hot | 304.51 | 575.03 | met on the schematic |
+| Whole circuit: regulated level at vset 0.25 V within 1 dB of 100 mVpp | at least 89.13, at most 112.2 | 93.636 | mVpp | tt | 93.636 | 97.673 | met on the schematic |
+| Level at vset 0.30 V against 0.15 V, departure from proportional | at least -0.5, at most 0.5 | 0.2639 | dB | ss_cold | 0.1994 | 0.2639 | met on the schematic |
 
 ![Output and vctl of the system bench at tt](doc/system_tt.png)
 
@@ -94,11 +95,11 @@ Each gain stage is a PMOS pair with split tails joined by Rs in parallel with Cs
 
 The output common mode is held by a loop in gain_ctrl. A replica of one stage side, a fourteenth of its tail and bleed into fourteen times its load, gives vcm, and an amplifier compares vcm with a reference vcmref and sets the current that the steering pair divides. vcmref adds 0.3 of an NMOS gate-source voltage, which falls with temperature and rises in slow silicon, to the bias current into rsil, which does the opposite, so the output common mode stays between 0.31 and 0.38 V at the four corners and moves under a millivolt with gain (system bench). A constant-gm bias alone would let it follow 1/(mobility times resistance), from 0.25 V at ss_cold to 0.45 V with fast transistors hot, and take the gain down with it at the cold corners. The steering pair's reference is 0.7 vcmref, so the regulated vctl still sits near the detector trim's mid point.
 
-The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs, with its lower pair and its quad biased apart so that the lower pair keeps its Vsd at ss_cold. Its output currents flow into det_load, rsil loads with a ripple filter. The set point is a replica squarer of sixteen times the signal squarer's widths and current, drawn as four separate units, which takes a DC differential input of 0.129 vset from rsil dividers and makes the same square law with about half the mismatch. A sine of peak A balances a DC input of A/sqrt(2), so the level is a ratio of resistors times vset over process, supply and temperature. The error OTA has two equal PMOS pairs on one mirror load, the signal detector against the replica, both at the detector's output common mode, and it integrates onto a 12 pF loop capacitor through a switch that is open during calibration.
+The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled from the outputs, with its lower pair and its quad biased apart so that the lower pair keeps its Vsd at ss_cold. Its output currents flow into det_load, 27 kohm rsil loads with a ripple filter, low enough that the quad keeps most of its Vsd with fast transistors hot. The set point is a replica squarer of sixteen times the signal squarer's widths and current, drawn as four separate units, which takes a DC differential input of 0.129 vset from rsil dividers and makes the same square law with about half the mismatch. Its loads share a 91 ohm resistor to vss that lifts them by as much as the detector trim's current lifts det_load's, so both squarers sit at one output common mode at every corner. A sine of peak A balances a DC input of A/sqrt(2), so the level is a ratio of resistors times vset over process, supply and temperature. The error OTA is symmetrical: two equal PMOS pairs, the signal detector against the replica, drain into NMOS diodes whose bleeds take seven eighths of each side's current, and mirrors carry the rest to the output, so that the output's conductance is small and the DC gain is about 200 (loop bench). The level therefore moves by well under 0.1 dB over the vctl that 20 to 100 mVpp use. The OTA integrates onto a 5 pF loop capacitor behind 3 kohm, whose zero holds the phase margin where the crossover is highest, through a switch that is open during calibration.
 
 The trim DAC steers 63 binary-weighted units into one or the other stage 1 source node. A differential current there acts at the input as I Rs/2 whatever the gain, so the trim holds as the loop lowers the gain. During calibration a 360 um NMOS shunts the inputs, strong enough that under a tenth of a mixer offset reaches the input and is trimmed as belvar's own. The StrongARM comparator reads the output polarity through isolation switches, and its inputs are held at vss outside calibration.
 
-The detector's own offset, signal against replica with the OTA included, is trimmed after the stage by a second search into a 6-bit DAC in det_load (plus and minus 60 mV in 1.9 mV steps at the detector output), with the input still shorted and the replica's input shorted. The OTA serves as the comparator's preamplifier: each trial holds the OTA's output at mid, 0.9 of the outputs' common mode and the middle of the regulated vctl at every corner, then lets it integrate for a clock, and the same comparator reads it against mid. Half a step is added once calibration ends, which centres the residual.
+The detector's own offset, signal against replica with the OTA included, is trimmed after the stage by a second search into a 6-bit DAC in det_load (plus and minus 45 mV in 1.43 mV steps at the detector output), with the input still shorted and the replica's input shorted. The OTA serves as the comparator's preamplifier: each trial holds the OTA's output at mid, 0.9 of the outputs' common mode and the middle of the regulated vctl at every corner, then lets it integrate for a clock, and the same comparator reads it against mid. Half a step is added once calibration ends, which centres the residual.
 
 | Cell | Kind | Function |
 |---|---|---|
@@ -145,7 +146,7 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, OpenVAF
     make          # netlists, layouts, extraction, the logic library, the model, and the whole circuit at tt with build/plots/system_tt.png
     make test     # tcltest cases, then signoff run on each configuration in signoff/
 
-Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches and the whole circuit at the crossed corners of runs/crossed_corners.toml, which add the supply ends ff_hot_low and ss_cold_high to those of signoff/belvar_crossed.toml), `make stage-rc` (the stage bench on Magic's resistance and capacitance extraction of vga_stage at tt and ss_cold, against the capacitance-only netlist), `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep) and `make level-samples` (the whole circuit with the level bench's 12 seeds at tt and ss_cold, beside the level bench; a seed draws a different part in each netlist, so they compare as distributions). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells with KLayout and ImageMagick.
+Runs too long for CI are make targets that write their result under runs/, misses too: `make comparator-300` (comparator offset, 300 samples at tt), `make trim-agc-point` (calibration with a 100 mVpp tone holding the loop, 12 samples at tt), `make dac-range11` (signal path and calibration at range 11 at ss_cold) `make crossed` (block benches and the whole circuit at the crossed corners of runs/crossed_corners.toml, which add ss transistors with wcs passives at -20 C and 1.32 V (ss_cold_high) and tt at 85 C and 1.08 V (tt_hot_low) to those of signoff/belvar_crossed.toml), `make stage-rc` (the stage bench on Magic's resistance and capacitance extraction of vga_stage at tt and ss_cold, against the capacitance-only netlist), `make model-sweep` (the model bench at the four corners and the model's dynamic-range sweep) and `make level-samples` (the whole circuit with the level bench's 12 seeds at tt and ss_cold, beside the level bench; a seed draws a different part in each netlist, so they compare as distributions). `make flow` reruns the flow bench outside signoff. After `make test`, `make datasheet-plots` redraws the datasheet's figures from that run. `make layout-png` redraws the pictures of the drawn cells with KLayout and ImageMagick.
 
 ## Layout of the repository
 
