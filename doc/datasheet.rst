@@ -192,8 +192,10 @@ Ports
      - AGC set point, referred to vss; a resistive input (rsil dividers)
    * - en
      - input
-     - Low powers the block down and resets the logic; a rising edge starts
-       calibration
+     - Low turns off the bias and resets the logic. It is not a power-down:
+       the signal path keeps drawing current after en falls, until
+       gain_ctrl's compensation node discharges by leakage. A rising edge
+       starts calibration
    * - clk
      - input
      - Calibration clock
@@ -239,15 +241,17 @@ Operating conditions
    * - vset
      - 0.15 to 0.30 V
      - 0.25 V regulates to 100 mVpp; the level follows vset in proportion.
-       The pin draws 0.6 to 8 uA over the range (schematic operating points
-       of the replica cell at tt, ss_cold and ff_cold), about 28 kohm
-       incremental, so a source of 100 ohm moves the level by under 0.02 dB
+       The input is about 28 kohm incremental, so a source of 100 ohm moves
+       the level by under 0.02 dB. The pin current reaches about 8 uA into
+       the pin at 0.30 V and reverses near 0.15 V with fast transistors hot,
+       so the source must sink as well as source
    * - clk
      - 10 to 50 MHz
      - only during calibration
    * - range[1:0]
      - 00, 01, 10, 11
-     - trim range plus or minus 3.75, 7.5, 11.25 and 15 mV at the input
+     - Full scale of the trim DAC, static. It rises from 00 to 11, and at
+       range 01 it falls short of plus or minus 7.5 mV at the input.
    * - Input during calibration
      - quiet
      - the input short is a shunt, so a signal is not removed
@@ -956,13 +960,16 @@ printed in every CI run.
   kit's deck on both drawn cells in CI instead.
 - belvar_iq, the quadrature receiver of the plan, is not built.
 
-The corners of the specification are the four above. The crossed corners
+CI runs the four corners above; the specification's limits hold over the
+whole supply and temperature range. The crossed corners
 (ss transistors with bcs passives and ff with wcs, each at -20 and 85 C, sf
 cold and fs hot, all at 1.08 V, and ff with bcs at 85 C at 1.08 and 1.32 V)
 are a configuration of the project's own, signoff/belvar_crossed.toml, whose
 gain, bandwidth and level rows CI runs at all eight and whose spread row it
 runs at the last two; the whole circuit at every crossing is the recorded
-``make crossed-belvar``. Only vga_stage and trim_dac are drawn; every
+``make crossed-belvar``. At ff transistors with bcs passives and 85 C, the
+whole circuit's output spread is 0.05 dB at 1.08 V and 0.03 dB at 1.32 V
+(CI run of b81d858), inside the specification's 1 dB. Only vga_stage and trim_dac are drawn; every
 other cell is a schematic with estimated wire loads. The benches simulate the
 extraction with capacitance only; the stage's wiring resistance is measured
 by ``make stage-rc`` (0.13 dB and 5 percent of bandwidth a stage at tt). The noise row comes from .noise of the signal path at

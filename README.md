@@ -78,10 +78,10 @@ Output difference and vctl of the system bench at tt in the same run (extracted 
 | inp, inn | input | Differential input from the I mixer, DC coupled. Its common mode must follow vcm within 30 mV |
 | vcm | output | Replica of the output common mode, held at 0.32 to 0.38 V over the four corners (up to 0.43 V with fast transistors hot at 1.08 V), a high-impedance reference for the mixer's common-mode loop |
 | outp, outn | output | Differential output, loaded by the detector and up to 50 fF per side |
-| vset | input | AGC set point, 0.15 to 0.30 V referred to vss. The regulated level is 100 mVpp at 0.25 V and follows vset in proportion within 0.5 dB. The input is a pair of rsil dividers: it draws 1 to 8 uA over that range, about 28 kohm incremental, so a source resistance of 100 ohm moves the level by under 0.02 dB |
-| en | input | Low powers the block down and resets the logic. It must be low while the supplies ramp. A rising edge starts calibration |
+| vset | input | AGC set point, 0.15 to 0.30 V referred to vss. The regulated level is 100 mVpp at 0.25 V and follows vset in proportion within 0.5 dB. The input is a pair of rsil dividers, about 28 kohm incremental, so a source resistance of 100 ohm moves the level by under 0.02 dB. The pin current reaches about 8 uA into the pin at 0.30 V and reverses near 0.15 V with fast transistors hot, so the source must sink as well as source. |
+| en | input | Low turns off the bias and resets the logic. It is not a power-down: the signal path keeps drawing current after en falls, until gain_ctrl's compensation node discharges by leakage. It must be low while the supplies ramp. A rising edge starts calibration |
 | clk | input | Calibration clock, 10 to 50 MHz |
-| range[1:0] | input | Full scale of the trim DAC, static: 00, 01, 10 and 11 give 0.5, 1, 1.5 and 2 times plus or minus 7.5 mV |
+| range[1:0] | input | Full scale of the trim DAC, static. It rises from 00 to 11, and at range 01 it falls short of plus or minus 7.5 mV at the input. |
 | done | output | Calibration finished and the loop released |
 | overrange | output | Set with done when either search ended on code 000000 or 111111, so the offset may lie beyond its trim range; cleared while en is low |
 
