@@ -138,8 +138,9 @@ Detector calibration
   mode (2 kohm from each output, 10 pF), for three clocks while the DAC and
   the detector settle, then integrates for one clock, and the comparator
   reads it against mid. Mid is the middle of the regulated vctl at every
-  corner. The search ends 0 to 1 step low, so one more unit enters the
-  positive tap once hold falls, which centres the residual. A detector offset
+  corner. One more unit enters the positive tap once hold falls. On the
+  whole circuit the search ends up to two steps high at tt, ss_hot and
+  ss_cold, because its first trial keeps the top bit. A detector offset
   of d at the OTA's input moves the regulated level by 10 log10(1 - d/B) dB,
   where B is the detector's output at the balance (about 27 mV at vset 0.25 V
   and 9.6 mV at 0.15 V, tt).
@@ -240,7 +241,9 @@ Operating conditions
      - besides the detector and comparator inside
    * - vset
      - 0.15 to 0.30 V
-     - 0.25 V regulates to 100 mVpp; the level follows vset in proportion.
+     - 0.25 V regulates to 100 mVpp; the level rises with vset, and on the
+       whole circuit it departs more than 0.5 dB from proportional between
+       0.15 and 0.30 V, because the detector search ends up to two steps high.
        The input is about 28 kohm incremental, so a source of 100 ohm moves
        the level by under 0.02 dB. The pin current reaches about 8 uA into
        the pin at 0.30 V and reverses near 0.15 V with fast transistors hot,
@@ -951,6 +954,10 @@ printed in every CI run.
   0.44 V (ff_hot_high) against the project's 0.40 V, and the error OTA's
   input pairs keep 44.8 mV over Vdsat (sf_cold) against its 50 mV; both rows
   are judged at the four corners only.
+- On the whole circuit at tt the level at vset 0.30 V against 0.15 V departs
+  more than 0.5 dB from proportional, because the detector search ends two
+  steps above the level bench's; the vset_law row reads the loop bench with
+  the level bench's code.
 - In gain_ctrl the tail diode's series pair replica has its Vsd under Vdsat
   over the regulated gains at the top of the supply (-112 mV at tt, supply
   bench ctl_margin_mv). A follower that lifts the diode by one Vsg cleared it

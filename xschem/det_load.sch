@@ -101,7 +101,7 @@ C {lab_pin.sym} 1020 570 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 600 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1020 600 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 630 0 1 {name=l52 sig_type=std_logic lab=u0}
-T {half a step after calibration: the search ends 0 to 1 step low, so one more unit into tp once hold falls centres the residual} -20 810 0 0 0.2 0.2 {}
+T {half a step after calibration: one more unit into tp once hold falls} -20 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Muh l=6.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l54 sig_type=std_logic lab=pbias}

@@ -1,6 +1,6 @@
 # belvar
 
-belvar is the baseband variable-gain amplifier, with automatic gain control, for the I channel of a broadband receiver on IHP SG13G2. Two PMOS-input stages with RC source degeneration amplify the mixer output by up to 20 dB. A squaring detector, an error OTA and a loop capacitor hold the output at 100 mVpp differential for vset 0.25 V, in proportion to vset, because the OTA compares the detector with a replica squarer that takes its input from vset. Each time the block is enabled, two six-bit successive-approximation searches trim the first stage's offset and then the detector's, before the loop is released.
+belvar is the baseband variable-gain amplifier, with automatic gain control, for the I channel of a broadband receiver on IHP SG13G2. Two PMOS-input stages with RC source degeneration amplify the mixer output by up to 20 dB. A squaring detector, an error OTA and a loop capacitor hold the output at 100 mVpp differential for vset 0.25 V, rising with vset, because the OTA compares the detector with a replica squarer that takes its input from vset. Each time the block is enabled, two six-bit successive-approximation searches trim the first stage's offset and then the detector's, before the loop is released.
 
 ```
  en clk range[1:0]                                                     done, overrange
@@ -78,7 +78,7 @@ Output difference and vctl of the system bench at tt in the same run (extracted 
 | inp, inn | input | Differential input from the I mixer, DC coupled. Its common mode must follow vcm within 30 mV |
 | vcm | output | Replica of the output common mode, held at 0.32 to 0.38 V over the four corners (up to 0.43 V with fast transistors hot at 1.08 V), a high-impedance reference for the mixer's common-mode loop |
 | outp, outn | output | Differential output, loaded by the detector and up to 50 fF per side |
-| vset | input | AGC set point, 0.15 to 0.30 V referred to vss. The regulated level is 100 mVpp at 0.25 V and follows vset in proportion within 0.5 dB. The input is a pair of rsil dividers, about 28 kohm incremental, so a source resistance of 100 ohm moves the level by under 0.02 dB. The pin current reaches about 8 uA into the pin at 0.30 V and reverses near 0.15 V with fast transistors hot, so the source must sink as well as source. |
+| vset | input | AGC set point, 0.15 to 0.30 V referred to vss. The regulated level is 100 mVpp at 0.25 V and rises with vset. On the whole circuit it does not follow vset in proportion within 0.5 dB, because the detector search ends up to two steps high, which lowers the level at 0.15 V more than at 0.30 V. The input is a pair of rsil dividers, about 28 kohm incremental, so a source resistance of 100 ohm moves the level by under 0.02 dB. The pin current reaches about 8 uA into the pin at 0.30 V and reverses near 0.15 V with fast transistors hot, so the source must sink as well as source. |
 | en | input | Low turns off the bias and resets the logic. It is not a power-down: the signal path keeps drawing current after en falls, until gain_ctrl's compensation node discharges by leakage. It must be low while the supplies ramp. A rising edge starts calibration |
 | clk | input | Calibration clock, 10 to 50 MHz |
 | range[1:0] | input | Full scale of the trim DAC, static. It rises from 00 to 11, and at range 01 it falls short of plus or minus 7.5 mV at the input. |
@@ -99,7 +99,7 @@ The detector is a PMOS Gilbert cell with its gates tied as a squarer, AC coupled
 
 The trim DAC steers 63 binary-weighted units into one or the other stage 1 source node. A differential current there acts at the input as I Rs/2 whatever the gain, so the trim holds as the loop lowers the gain. During calibration a 360 um NMOS shunts the inputs, strong enough that under a tenth of a mixer offset reaches the input and is trimmed as belvar's own. The StrongARM comparator reads the output polarity through isolation switches, and its inputs are held at vss outside calibration.
 
-The detector's own offset, signal against replica with the OTA included, is trimmed after the stage by a second search into a 6-bit DAC in det_load (plus and minus 45 mV in 1.43 mV steps at the detector output), with the input still shorted and the replica's input shorted. The OTA serves as the comparator's preamplifier: each trial holds the OTA's output at mid, 0.9 of the outputs' common mode and the middle of the regulated vctl at every corner, then lets it integrate for a clock, and the same comparator reads it against mid. Half a step is added once calibration ends, which centres the residual.
+The detector's own offset, signal against replica with the OTA included, is trimmed after the stage by a second search into a 6-bit DAC in det_load (plus and minus 45 mV in 1.43 mV steps at the detector output), with the input still shorted and the replica's input shorted. The OTA serves as the comparator's preamplifier: each trial holds the OTA's output at mid, 0.9 of the outputs' common mode and the middle of the regulated vctl at every corner, then lets it integrate for a clock, and the same comparator reads it against mid. One more unit enters the positive tap once hold falls. On the whole circuit the search ends up to two steps high at tt, ss_hot and ss_cold, because its first trial keeps the top bit.
 
 | Cell | Kind | Function |
 |---|---|---|
